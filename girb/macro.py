@@ -1,0 +1,168 @@
+"""Scores a macro bench run: correct bits, clock-to-data access, energy per access and the split at se."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from girb.netlist import BITS, MUX, ROWS, cell_path
+from girb.stimulus import PERIOD_NS, SETUP_NS, checkpoints, cycles, edge_ns, expected_cells, expected_dout
+
+RAIL_TOLERANCE = 0.1
+CHARGE_FARAD = 1e-9
+COLUMNS = ["time", "clk", "charge", "vdd", "se"] + [f"dout{b}" for b in range(BITS)]
+COLUMNS += [f"rbl{b}" for b in range(BITS)] + [f"rblb{b}" for b in range(BITS)]
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_waves(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(COLUMNS) or data.shape[0] < 10:
+        raise BenchError(f"{path}: expected {len(COLUMNS)} columns, found shape {data.shape}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: garbled waveform data")
+    return {name: data[:, i] for i, name in enumerate(COLUMNS)}
+
+
+def read_levels(path):
+    """{checkpoint: {probe: volts}} from the bench's level dump."""
+    levels = {}
+    lines = Path(path).read_text().split("\n")
+    if not lines or lines[0].strip() != "supply vdd":
+        raise BenchError(f"{path}: missing header")
+    for line in lines[1:]:
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise BenchError(f"{path}: cannot parse {line!r}")
+        levels.setdefault(fields[0], {})[fields[1]] = float(fields[2])
+    return levels
+
+
+def crossings(time, wave, level):
+    """Times at which the wave crosses the level, linearly interpolated, with the direction."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
+
+
+def value_at(time, wave, when):
+    return float(np.interp(when, time, wave))
+
+
+def off_rail(levels, vdd):
+    return [probe for probe, volts in levels.items()
+            if probe != "vdd" and min(abs(volts), abs(volts - vdd)) > RAIL_TOLERANCE]
+
+
+def wrong_cells(levels, expected, vdd):
+    wrong = 0
+    for row in range(ROWS):
+        for column in range(ROWS):
+            path = f"xdut.xcore.{cell_path(row, column)}"
+            q, qb = levels[f"{path}.q"], levels[f"{path}.qb"]
+            if (q > vdd / 2) != bool(expected[row][column]) or (qb > vdd / 2) == (q > vdd / 2):
+                wrong += 1
+    return wrong
+
+
+def score(waves, levels):
+    sequence = cycles()
+    vdd = levels["preset"]["vdd"]
+    stray = off_rail(levels["preset"], vdd)
+    if stray:
+        raise BenchError(f"{len(stray)} preset nodes off the rails before measuring, e.g. {stray[:3]}")
+
+    marks = checkpoints(sequence)
+    cells_wrong = 0
+    for count in marks:
+        name = f"after{count}"
+        if name not in levels:
+            raise BenchError(f"checkpoint {name} missing from the level dump")
+        cells_wrong += wrong_cells(levels[name], expected_cells(sequence, count), vdd)
+
+    time_s = waves["time"]
+    time = time_s * 1e9
+    clock_edges, clock_sense = crossings(time, waves["clk"], vdd / 2)
+    clock_rises = clock_edges[clock_sense > 0]
+    enable_edges, enable_sense = crossings(time, waves["se"], vdd / 2)
+    enable_rises = enable_edges[enable_sense > 0]
+
+    correct = 0
+    transitions = 0
+    stray_transitions = 0
+    access = []
+    splits = []
+    for index, cycle in enumerate(sequence):
+        start, stop = edge_ns(index), edge_ns(index) + PERIOD_NS
+        nearby = clock_rises[np.abs(clock_rises - start) < 1.0]
+        if len(nearby) != 1:
+            raise BenchError(f"cycle {index}: no single clock edge near {start} ns")
+        clock = nearby[0]
+        for bit in range(BITS):
+            edges, _ = crossings(time, waves[f"dout{bit}"], vdd / 2)
+            here = edges[(edges > clock) & (edges < stop)]
+            if cycle.kind != "read":
+                stray_transitions += len(here)
+                continue
+            if len(here) == 1:
+                transitions += 1
+                access.append(here[0] - clock)
+            else:
+                stray_transitions += len(here)
+            level = value_at(time, waves[f"dout{bit}"], stop - 0.1) > vdd / 2
+            correct += int(level == bool((expected_dout(sequence, index) >> bit) & 1))
+        if cycle.kind == "read":
+            fire = enable_rises[(enable_rises > clock) & (enable_rises < stop)]
+            if len(fire) == 1:
+                splits += [abs(value_at(time, waves[f"rbl{b}"], fire[0]) - value_at(time, waves[f"rblb{b}"], fire[0]))
+                           for b in range(BITS)]
+
+    reads = sum(cycle.kind == "read" for cycle in sequence)
+    if transitions != reads * BITS or stray_transitions or cells_wrong:
+        correct = 0
+
+    charge = 0.0
+    accesses = 0
+    for index, cycle in enumerate(sequence):
+        if cycle.kind == "idle":
+            continue
+        begin = (edge_ns(index) - SETUP_NS - 0.5) * 1e-9
+        end = begin + PERIOD_NS * 1e-9
+        charge += np.interp(end, time_s, waves["charge"]) - np.interp(begin, time_s, waves["charge"])
+        accesses += 1
+
+    figures = {
+        "bits_ok": correct,
+        "dout_transitions": transitions,
+        "stray_transitions": stray_transitions,
+        "wrong_cells": cells_wrong,
+        "energy_pj": vdd * charge * CHARGE_FARAD / accesses * 1e12,
+    }
+    if access:
+        figures["access_ns"] = max(access)
+    if splits:
+        figures["split_mv"] = min(splits) * 1e3
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = score(read_waves(folder / "macro_io.txt"), read_levels(folder / "macro_cells.txt"))
+    except (BenchError, OSError, ValueError, KeyError) as error:
+        print(f"macro bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+import numpy as np
+import pytest
+
+from girb import macro
+from girb.macro import BenchError, score
+from girb.netlist import BITS
+from girb.stimulus import (STEP_NS, checkpoints, clock_levels, cycles, edge_ns, expected_cells,
+                           expected_dout, periphery_nodes, storage_nodes, word)
+
+VDD = 1.8
+ACCESS_NS = 2.0
+CHARGE_SLOPE = 1e-4  # volts of the charge node a nanosecond, 3.6 pJ an access at 1.8 V
+
+
+def ramp(changes, time, edge=0.15):
+    points_t, points_v = [0.0], [changes[0][1] * VDD]
+    level = changes[0][1]
+    for when, new in changes[1:]:
+        if new == level:
+            continue
+        points_t += [when - edge / 2, when + edge / 2]
+        points_v += [level * VDD, new * VDD]
+        level = new
+    return np.interp(time, points_t, points_v)
+
+
+def waves(slow=None, stuck_bit=None, glitch_cycle=None):
+    sequence = cycles()
+    time = np.arange(0, edge_ns(len(sequence)) + STEP_NS / 2, STEP_NS)
+    data = {"time": time * 1e-9, "clk": ramp(clock_levels(len(sequence)), time),
+            "charge": CHARGE_SLOPE * time, "vdd": np.full_like(time, VDD)}
+    enable = [(0.0, 0)]
+    dout = word(0) ^ 0b1111
+    changes = {bit: [(0.0, (dout >> bit) & 1)] for bit in range(BITS)}
+    for index, cycle in enumerate(sequence):
+        if cycle.kind == "read":
+            enable += [(edge_ns(index) + 1.3, 1), (edge_ns(index) + 10.5, 0)]
+            delay = 5.0 if index == slow else ACCESS_NS
+            value = expected_dout(sequence, index)
+            for bit in range(BITS):
+                changes[bit].append((edge_ns(index) + delay, (value >> bit) & 1))
+        if index == glitch_cycle:
+            level = changes[0][-1][1]
+            changes[0] += [(edge_ns(index) + 3, 1 - level), (edge_ns(index) + 4, level)]
+    data["xdut.xcore.se"] = ramp(enable, time)
+    for bit in range(BITS):
+        data[f"dout{bit}"] = ramp(changes[bit], time) if bit != stuck_bit else np.full_like(time, 0.0)
+        data[f"rbl{bit}"] = np.full_like(time, VDD)
+        data[f"rblb{bit}"] = np.full_like(time, VDD - 0.3)
+    data["se"] = data.pop("xdut.xcore.se")
+    return data
+
+
+def levels(flip=None, off_rail=False):
+    sequence = cycles()
+    preset = {probe: VDD * level for probe, level in storage_nodes() + periphery_nodes(sequence)}
+    preset["vdd"] = VDD
+    if off_rail:
+        preset[next(iter(preset))] = VDD / 2
+    dumps = {"preset": preset}
+    for count in checkpoints(sequence):
+        cells = expected_cells(sequence, count)
+        dump = {"vdd": VDD}
+        for probe, _ in storage_nodes():
+            path, node = probe.rsplit(".", 1)
+            row = int(path.rsplit(".xr", 1)[1])
+            column = macro_column(path)
+            level = cells[row][column] if node == "q" else 1 - cells[row][column]
+            dump[probe] = VDD * level
+        if flip and flip[0] == count:
+            probe = flip[1]
+            dump[probe + ".q"], dump[probe + ".qb"] = dump[probe + ".qb"], dump[probe + ".q"]
+        dumps[f"after{count}"] = dump
+    return dumps
+
+
+def macro_column(path):
+    parts = path.split(".")
+    if parts[2].startswith("xs"):
+        return int(parts[2][2:]) * 4
+    return int(parts[2][2:])
+
+
+def test_clean_run_scores_every_bit():
+    figures = score(waves(), levels())
+    assert figures["bits_ok"] == 128
+    assert figures["dout_transitions"] == 128
+    assert figures["access_ns"] == pytest.approx(ACCESS_NS, abs=0.03)
+    assert figures["energy_pj"] == pytest.approx(3.6, rel=0.01)
+    assert figures["split_mv"] == pytest.approx(300, abs=1)
+
+
+def test_worst_access_is_taken_in_both_orders():
+    reads = [i for i, c in enumerate(cycles()) if c.kind == "read"]
+    for slow in (reads[0], reads[-1]):
+        assert score(waves(slow=slow), levels())["access_ns"] == pytest.approx(5.0, abs=0.03)
+
+
+def test_changed_unaddressed_cell_zeroes_the_score():
+    figures = score(waves(), levels(flip=(34, "xdut.xcore.xc5.xr7")))
+    assert figures["wrong_cells"] == 1
+    assert figures["bits_ok"] == 0
+
+
+def test_stuck_output_zeroes_the_score():
+    assert score(waves(stuck_bit=2), levels())["bits_ok"] == 0
+
+
+def test_glitch_outside_a_read_zeroes_the_score():
+    writes = [i for i, c in enumerate(cycles()) if c.kind == "write"]
+    figures = score(waves(glitch_cycle=writes[3]), levels())
+    assert figures["stray_transitions"] == 2
+    assert figures["bits_ok"] == 0
+
+
+def test_preset_off_rail_fails():
+    with pytest.raises(BenchError):
+        score(waves(), levels(off_rail=True))
+
+
+def test_missing_checkpoint_fails():
+    dumps = levels()
+    del dumps["after66"]
+    with pytest.raises(BenchError):
+        score(waves(), dumps)
+
+
+def test_garbled_waves_fail(tmp_path):
+    path = tmp_path / "macro_io.txt"
+    path.write_text("0 1 2\n1 nan 3\n")
+    with pytest.raises(BenchError):
+        macro.read_waves(path)
+    with pytest.raises(OSError):
+        macro.read_waves(tmp_path / "absent.txt")
+
+
+def test_level_dump_without_header_fails(tmp_path):
+    path = tmp_path / "macro_cells.txt"
+    path.write_text("preset vdd 1.8\n")
+    with pytest.raises(BenchError):
+        macro.read_levels(path)
