@@ -1,0 +1,403 @@
+girb control and decoders at 50 mhz
+
+vs vdd 0 {vdd}
+
+* clock, 150 ps edges (10 to 90 %) through 50 ohm, rising through 50 % at 5 ns and every 20 ns
+vclk clk_src 0 pulse(0 {vdd} 4.90625n 187.5p 187.5p 9.8125n 20n)
+rclk clk_src clk 50
+
+* inputs, changed 0.15 ns after each edge
+* accesses: write row 5 mux 1, read row 10 mux 2, cs low (cs = we = 1 presented after its edge),
+* write row 12 mux 3, read row 3 mux 0
+vcs cs_src 0 pwl(0 {vdd} 25.05625n {vdd} 25.24375n 0 45.05625n 0 45.24375n {vdd} 85.05625n {vdd} 85.24375n 0)
+rcs cs_src cs 50
+vwe we_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 25.05625n 0 25.24375n {vdd} 65.05625n {vdd} 65.24375n 0)
+rwe we_src we 50
+vaddr0 addr0_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 25.05625n 0 25.24375n {vdd} 65.05625n {vdd} 65.24375n 0 85.05625n 0 85.24375n {vdd})
+raddr0 addr0_src addr0 50
+vaddr1 addr1_src 0 pwl(0 0 5.05625n 0 5.24375n {vdd} 65.05625n {vdd} 65.24375n 0 85.05625n 0 85.24375n {vdd})
+raddr1 addr1_src addr1 50
+vaddr2 addr2_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 25.05625n 0 25.24375n {vdd} 45.05625n {vdd} 45.24375n 0 65.05625n 0 65.24375n {vdd})
+raddr2 addr2_src addr2 50
+vaddr3 addr3_src 0 pwl(0 0 5.05625n 0 5.24375n {vdd} 25.05625n {vdd} 25.24375n 0 65.05625n 0 65.24375n {vdd})
+raddr3 addr3_src addr3 50
+vaddr4 addr4_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 45.05625n 0 45.24375n {vdd} 65.05625n {vdd} 65.24375n 0 85.05625n 0 85.24375n {vdd})
+raddr4 addr4_src addr4 50
+vaddr5 addr5_src 0 pwl(0 0 5.05625n 0 5.24375n {vdd} 25.05625n {vdd} 25.24375n 0 45.05625n 0 45.24375n {vdd} 65.05625n {vdd} 65.24375n 0 85.05625n 0 85.24375n {vdd})
+raddr5 addr5_src addr5 50
+vdin0 din0_src 0 pwl(0 0 5.05625n 0 5.24375n {vdd} 25.05625n {vdd} 25.24375n 0 45.05625n 0 45.24375n {vdd} 85.05625n {vdd} 85.24375n 0)
+rdin0 din0_src din0 50
+vdin1 din1_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 45.05625n 0 45.24375n {vdd} 65.05625n {vdd} 65.24375n 0 85.05625n 0 85.24375n {vdd})
+rdin1 din1_src din1 50
+vdin2 din2_src 0 pwl(0 0 5.05625n 0 5.24375n {vdd} 45.05625n {vdd} 45.24375n 0 85.05625n 0 85.24375n {vdd})
+rdin2 din2_src din2 50
+vdin3 din3_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 25.05625n 0 25.24375n {vdd} 45.05625n {vdd} 45.24375n 0 65.05625n 0 65.24375n {vdd} 85.05625n {vdd} 85.24375n 0)
+rdin3 din3_src din3 50
+
+xdut clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
++ a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3
++ pch_b wl_en rd_en wr_en wen se le vdd 0 control
+xrow a2 a3 a4 a5 a2_b a3_b a4_b a5_b wl_en
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
+xcol a0 a1 a0_b a1_b rd_en wr_en rsel_b0 rsel_b1 rsel_b2 rsel_b3
++ wsel0 wsel1 wsel2 wsel3 vdd 0 column_decoder
+
+* next stages
+* pch_b: 16 precharge cells (2.5 um of pmos gate each), 4 sense amplifier precharges (2.1 um), wire across 16 columns
+cpch pch_b 0 70f
+* se: 4 sense amplifier tails and resets, and wire; le: 4 hold latch gate pairs, and wire
+cse se 0 20f
+cle le 0 12f
+* wen: two nand inputs in each of 4 write drivers, and wire; d0 to d3: one write driver data input and wire each
+cwen wen 0 22f
+cd0 d0 0 10f
+cd1 d1 0 10f
+cd2 d2 0 10f
+cd3 d3 0 10f
+* read selects: eight 1 um pmos read-leg gates; write selects: eight 1 um nmos write-leg gates
+crsel0 rsel_b0 0 8f
+crsel1 rsel_b1 0 8f
+crsel2 rsel_b2 0 8f
+crsel3 rsel_b3 0 8f
+cwsel0 wsel0 0 10f
+cwsel1 wsel1 0 10f
+cwsel2 wsel2 0 10f
+cwsel3 wsel3 0 10f
+* wordlines: 16 bit cells, 1.3 fF each with 0.42 um access gates and cell wire, 1.5 fF at 0.6 um
+cwl0 wl0 0 24f
+cwl1 wl1 0 24f
+cwl2 wl2 0 24f
+cwl3 wl3 0 24f
+cwl4 wl4 0 24f
+cwl5 wl5 0 24f
+cwl6 wl6 0 24f
+cwl7 wl7 0 24f
+cwl8 wl8 0 24f
+cwl9 wl9 0 24f
+cwl10 wl10 0 24f
+cwl11 wl11 0 24f
+cwl12 wl12 0 24f
+cwl13 wl13 0 24f
+cwl14 wl14 0 24f
+cwl15 wl15 0 24f
+
+* latch presets, first cycle's inputs
+.ic v(xdut.xcs.q)={vdd} v(xdut.xcs.qb)=0 v(xdut.xwe.q)={vdd} v(xdut.xwe.qb)=0
+.ic v(xdut.xaddr0.q)={vdd} v(xdut.xaddr0.qb)=0 v(xdut.xaddr1.q)=0 v(xdut.xaddr1.qb)={vdd}
+.ic v(xdut.xaddr2.q)={vdd} v(xdut.xaddr2.qb)=0 v(xdut.xaddr3.q)=0 v(xdut.xaddr3.qb)={vdd}
+.ic v(xdut.xaddr4.q)={vdd} v(xdut.xaddr4.qb)=0 v(xdut.xaddr5.q)=0 v(xdut.xaddr5.qb)={vdd}
+.ic v(xdut.xdin0.q)=0 v(xdut.xdin0.qb)={vdd} v(xdut.xdin1.q)={vdd} v(xdut.xdin1.qb)=0
+.ic v(xdut.xdin2.q)=0 v(xdut.xdin2.qb)={vdd} v(xdut.xdin3.q)={vdd} v(xdut.xdin3.qb)=0
+
+.save v(vdd) v(clk) v(pch_b) v(wl_en) v(rd_en) v(wr_en) v(wen) v(se) v(le)
+.save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
+.save v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+.save v(rsel_b0) v(rsel_b1) v(rsel_b2) v(rsel_b3) v(wsel0) v(wsel1) v(wsel2) v(wsel3)
+.save v(xdut.open) v(xdut.busy)
+.save v(cs) v(we) v(addr0) v(addr1) v(addr2) v(addr3) v(addr4) v(addr5)
+.save v(din0) v(din1) v(din2) v(din3)
+.save v(xdut.xcs.q) v(xdut.xwe.q) v(xdut.xaddr0.q) v(xdut.xaddr1.q) v(xdut.xaddr2.q)
+.save v(xdut.xaddr3.q) v(xdut.xaddr4.q) v(xdut.xaddr5.q) v(xdut.xdin0.q) v(xdut.xdin1.q)
+.save v(xdut.xdin2.q) v(xdut.xdin3.q)
+.save v(xdut.xcs.qb) v(xdut.xwe.qb) v(xdut.xaddr0.qb) v(xdut.xaddr1.qb) v(xdut.xaddr2.qb)
+.save v(xdut.xaddr3.qb) v(xdut.xaddr4.qb) v(xdut.xaddr5.qb) v(xdut.xdin0.qb) v(xdut.xdin1.qb)
+.save v(xdut.xdin2.qb) v(xdut.xdin3.qb)
+
+* without minbreak, ngspice stops with a time step too small at the second clk edge
+.option minbreak=1e-14
+.tran 5p 100n 0 20p
+
+.control
+set num_threads=1
+run
+
+* measures print nothing here; the figures are echoed at the end
+meas tran supply find v(vdd) at=1e-9 > /dev/null
+let half = supply/2
+let tenth = supply*0.1
+let ninety = supply*0.9
+
+* latch presets near a rail before the first edge
+let preset_ok = 1
+foreach name cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
+  let vq = -10
+  let vqb = -10
+  meas tran vq find v(xdut.x{$name}.q) at=4e-9 > /dev/null
+  meas tran vqb find v(xdut.x{$name}.qb) at=4e-9 > /dev/null
+  if abs(vq - half) > half - 0.1 & abs(vq - half) < half + 0.1
+    let vq = vq
+  else
+    let preset_ok = 0
+  end
+  if abs(vqb - half) > half - 0.1 & abs(vqb - half) < half + 0.1
+    let vqb = vqb
+  else
+    let preset_ok = 0
+  end
+end
+
+* envelopes
+let wlany = v(wl0)
+foreach row 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let wlany = (wlany + v(wl$row) + abs(wlany - v(wl$row)))/2
+end
+let active = wlany
+foreach node wen wsel0 wsel1 wsel2 wsel3
+  let active = (active + v($node) + abs(active - v($node)))/2
+end
+
+* latched values against the inputs before each edge, early and late in the high phase
+let hold_ok = 1
+foreach edge 5e-9 25e-9 45e-9 65e-9 85e-9
+  let before = $edge - 0.2e-9
+  let early = $edge + 2e-9
+  let late = $edge + 9.8e-9
+  foreach name cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
+    let vin = -10
+    let vearly = -10
+    let vlate = -10
+    meas tran vin find v($name) at=$&before > /dev/null
+    meas tran vearly find v(xdut.x{$name}.q) at=$&early > /dev/null
+    meas tran vlate find v(xdut.x{$name}.q) at=$&late > /dev/null
+    let want = supply*(vin gt half)
+    if abs(vearly - want) > tenth | abs(vlate - want) > tenth | vin < -1
+      let hold_ok = 0
+    end
+  end
+end
+
+* order of events in the four accesses
+let pch_ns = 0
+let pch_lead_ps = 1e6
+let wl_ns = 0
+let precharge_gap_ps = 1e6
+let reopen_margin_ps = 1e6
+foreach edge 5e-9 25e-9 65e-9 85e-9
+  let start = $edge - 1e-9
+  let fall = $edge + 9e-9
+  let tclk = -1
+  let tpch = -1
+  let twl10 = -1
+  let twl50 = -1
+  let tlow = -1
+  let tpch_on = -1
+  let topen = -1
+  let tbusy = -1
+  meas tran tclk when v(clk)=half rise=1 td=$&start > /dev/null
+  meas tran tpch when v(pch_b)=half rise=1 td=$&start > /dev/null
+  meas tran twl10 when wlany=tenth rise=1 td=$&start > /dev/null
+  meas tran twl50 when wlany=half rise=1 td=$&start > /dev/null
+  meas tran tlow when active=tenth fall=1 td=$&fall > /dev/null
+  meas tran tpch_on when v(pch_b)=ninety fall=1 td=$&fall > /dev/null
+  meas tran topen when v(xdut.open)=tenth rise=1 td=$&fall > /dev/null
+  meas tran tbusy when v(xdut.busy)=ninety fall=1 td=$&fall > /dev/null
+  if tclk < 0 | tpch < 0 | twl10 < 0 | twl50 < 0 | tlow < 0 | tpch_on < 0 | topen < 0 | tbusy < 0
+    let preset_ok = 0
+  end
+  let delay = (tpch - tclk)*1e9
+  if delay > pch_ns
+    let pch_ns = delay
+  end
+  let lead = (twl10 - tpch)*1e12
+  if lead < pch_lead_ps
+    let pch_lead_ps = lead
+  end
+  let delay = (twl50 - tclk)*1e9
+  if delay > wl_ns
+    let wl_ns = delay
+  end
+  let gap = (tpch_on - tlow)*1e12
+  if gap < precharge_gap_ps
+    let precharge_gap_ps = gap
+  end
+  * the pmos side of the pass gates opens as busy falls, the nmos side as open rises
+  let topen_first = (topen + tbusy - abs(topen - tbusy))/2
+  let margin = (topen_first - tlow)*1e12
+  if margin < reopen_margin_ps
+    let reopen_margin_ps = margin
+  end
+end
+
+* sense enable in the reads; the hold latch closes before se falls
+let se_ns = 0
+let le_lead_ps = 1e6
+foreach edge 25e-9 85e-9
+  let start = $edge - 1e-9
+  let fall = $edge + 9e-9
+  let tclk = -1
+  let tse = -1
+  let tle_off = -1
+  let tse_off = -1
+  meas tran tclk when v(clk)=half rise=1 td=$&start > /dev/null
+  meas tran tse when v(se)=half rise=1 td=$&start > /dev/null
+  meas tran tle_off when v(le)=tenth fall=1 td=$&fall > /dev/null
+  meas tran tse_off when v(se)=ninety fall=1 td=$&fall > /dev/null
+  if tclk < 0 | tse < 0 | tle_off < 0 | tse_off < 0
+    let preset_ok = 0
+  end
+  let delay = (tse - tclk)*1e9
+  if delay > se_ns
+    let se_ns = delay
+  end
+  let lead = (tse_off - tle_off)*1e12
+  if lead < le_lead_ps
+    let le_lead_ps = lead
+  end
+end
+
+* each access fires its own row, select and strobes, and only those
+let select_ok = 1
+foreach node wl5 wsel1 wen
+  meas tran peak max v($node) from=5e-9 to=24e-9 > /dev/null
+  if peak < ninety
+    let select_ok = 0
+  end
+end
+foreach node wl10 se le
+  meas tran peak max v($node) from=25e-9 to=44e-9 > /dev/null
+  if peak < ninety
+    let select_ok = 0
+  end
+end
+foreach node wl12 wsel3 wen
+  meas tran peak max v($node) from=65e-9 to=84e-9 > /dev/null
+  if peak < ninety
+    let select_ok = 0
+  end
+end
+foreach node wl3 se le
+  meas tran peak max v($node) from=85e-9 to=100e-9 > /dev/null
+  if peak < ninety
+    let select_ok = 0
+  end
+end
+meas tran dip min v(rsel_b2) from=25e-9 to=44e-9 > /dev/null
+let deepest = dip
+meas tran dip min v(rsel_b0) from=85e-9 to=100e-9 > /dev/null
+let deepest = (deepest + dip + abs(deepest - dip))/2
+if deepest > tenth
+  let select_ok = 0
+end
+foreach window 5e-9 65e-9
+  let stop = $window + 19e-9
+  foreach node se le rd_en
+    meas tran peak max v($node) from=$window to=$&stop > /dev/null
+    if peak > tenth
+      let select_ok = 0
+    end
+  end
+  foreach node rsel_b0 rsel_b1 rsel_b2 rsel_b3
+    meas tran dip min v($node) from=$window to=$&stop > /dev/null
+    if dip < ninety
+      let select_ok = 0
+    end
+  end
+end
+foreach window 25e-9 85e-9
+  let stop = $window + 15e-9
+  foreach node wen wr_en wsel0 wsel1 wsel2 wsel3
+    meas tran peak max v($node) from=$window to=$&stop > /dev/null
+    if peak > tenth
+      let select_ok = 0
+    end
+  end
+end
+foreach node wsel0 wsel2 wsel3
+  meas tran peak max v($node) from=5e-9 to=24e-9 > /dev/null
+  if peak > tenth
+    let select_ok = 0
+  end
+end
+foreach node wsel0 wsel1 wsel2
+  meas tran peak max v($node) from=65e-9 to=84e-9 > /dev/null
+  if peak > tenth
+    let select_ok = 0
+  end
+end
+foreach node rsel_b0 rsel_b1 rsel_b3
+  meas tran dip min v($node) from=25e-9 to=44e-9 > /dev/null
+  if dip < ninety
+    let select_ok = 0
+  end
+end
+foreach node rsel_b1 rsel_b2 rsel_b3
+  meas tran dip min v($node) from=85e-9 to=100e-9 > /dev/null
+  if dip < ninety
+    let select_ok = 0
+  end
+end
+
+* cs-low cycle: nothing rises and the latches stay shut through the high phase
+let cslow_quiet = 1
+foreach node wl_en rd_en wr_en wen se le pch_b
+  meas tran peak max v($node) from=45e-9 to=64.9e-9 > /dev/null
+  if peak > tenth
+    let cslow_quiet = 0
+  end
+end
+foreach node wlany active
+  meas tran peak max $node from=45e-9 to=64.9e-9 > /dev/null
+  if peak > tenth
+    let cslow_quiet = 0
+  end
+end
+foreach node rsel_b0 rsel_b1 rsel_b2 rsel_b3
+  meas tran dip min v($node) from=45e-9 to=64.9e-9 > /dev/null
+  if dip < ninety
+    let cslow_quiet = 0
+  end
+end
+meas tran peak max v(xdut.open) from=45.15e-9 to=55e-9 > /dev/null
+if peak > tenth
+  let cslow_quiet = 0
+end
+
+* unselected wordlines; rows 5, 10, 12 and 3 only outside their own accesses
+let wrong_peak = 0
+foreach row 0 1 2 4 6 7 8 9 11 13 14 15
+  meas tran peak max v(wl$row) from=0 to=100e-9 > /dev/null
+  let wrong_peak = (wrong_peak + peak + abs(wrong_peak - peak))/2
+end
+meas tran peak max v(wl5) from=18e-9 to=100e-9 > /dev/null
+let wrong_peak = (wrong_peak + peak + abs(wrong_peak - peak))/2
+meas tran peak max v(wl10) from=0 to=25e-9 > /dev/null
+let wrong_peak = (wrong_peak + peak + abs(wrong_peak - peak))/2
+meas tran peak max v(wl10) from=38e-9 to=100e-9 > /dev/null
+let wrong_peak = (wrong_peak + peak + abs(wrong_peak - peak))/2
+meas tran peak max v(wl12) from=0 to=65e-9 > /dev/null
+let wrong_peak = (wrong_peak + peak + abs(wrong_peak - peak))/2
+meas tran peak max v(wl12) from=78e-9 to=100e-9 > /dev/null
+let wrong_peak = (wrong_peak + peak + abs(wrong_peak - peak))/2
+meas tran peak max v(wl3) from=0 to=85e-9 > /dev/null
+let wrong_peak = (wrong_peak + peak + abs(wrong_peak - peak))/2
+let wrong_row_max_mv = wrong_peak*1000
+
+* a latch off its rail or a missing edge voids every figure
+if preset_ok < 1
+  let pch_ns = 1000
+  let pch_lead_ps = -1
+  let wl_ns = 1000
+  let se_ns = 1000
+  let le_lead_ps = -1
+  let precharge_gap_ps = -1
+  let reopen_margin_ps = -1
+  let select_ok = 0
+  let cslow_quiet = 0
+  let hold_ok = 0
+  let wrong_row_max_mv = 10000
+end
+
+echo "preset_ok = $&preset_ok"
+echo "pch_ns = $&pch_ns"
+echo "pch_lead_ps = $&pch_lead_ps"
+echo "wl_ns = $&wl_ns"
+echo "se_ns = $&se_ns"
+echo "le_lead_ps = $&le_lead_ps"
+echo "precharge_gap_ps = $&precharge_gap_ps"
+echo "reopen_margin_ps = $&reopen_margin_ps"
+echo "select_ok = $&select_ok"
+echo "cslow_quiet = $&cslow_quiet"
+echo "hold_ok = $&hold_ok"
+echo "wrong_row_max_mv = $&wrong_row_max_mv"
+.endc
+.end
