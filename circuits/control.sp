@@ -65,6 +65,16 @@ xle le_b le vdd vss control_inv2
 cclk clk vss 9f
 cbusy busy vss 9f
 copen open vss 9f
+
+* strobes across the 16 columns and data to the write drivers, about 50 um and 30 um
+cpch_b pch_b vss 8f
+cse se vss 7f
+cle le vss 7f
+cwen wen vss 7f
+cd0 d0 vss 4f
+cd1 d1 vss 4f
+cd2 d2 vss 4f
+cd3 d3 vss 4f
 .ends
 
 * input latch, transparent while open is high and both clk and busy are low

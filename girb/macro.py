@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from girb.netlist import BITS, MUX, ROWS, cell_path
+from girb.netlist import BITS, ROWS, cell_nodes
 from girb.stimulus import PERIOD_NS, SETUP_NS, checkpoints, cycles, edge_ns, expected_cells, expected_dout
 
 RAIL_TOLERANCE = 0.1
@@ -65,8 +65,8 @@ def wrong_cells(levels, expected, vdd):
     wrong = 0
     for row in range(ROWS):
         for column in range(ROWS):
-            path = f"xdut.xcore.{cell_path(row, column)}"
-            q, qb = levels[f"{path}.q"], levels[f"{path}.qb"]
+            q_node, qb_node = cell_nodes(row, column)
+            q, qb = levels[f"xdut.xcore.{q_node}"], levels[f"xdut.xcore.{qb_node}"]
             if (q > vdd / 2) != bool(expected[row][column]) or (qb > vdd / 2) == (q > vdd / 2):
                 wrong += 1
     return wrong

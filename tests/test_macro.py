@@ -3,7 +3,7 @@ import pytest
 
 from girb import macro
 from girb.macro import BenchError, score
-from girb.netlist import BITS
+from girb.netlist import BITS, cell_nodes
 from girb.stimulus import (STEP_NS, checkpoints, clock_levels, cycles, edge_ns, expected_cells,
                            expected_dout, periphery_nodes, storage_nodes, word)
 
@@ -61,24 +61,15 @@ def levels(flip=None, off_rail=False):
     for count in checkpoints(sequence):
         cells = expected_cells(sequence, count)
         dump = {"vdd": VDD}
-        for probe, _ in storage_nodes():
-            path, node = probe.rsplit(".", 1)
-            row = int(path.rsplit(".xr", 1)[1])
-            column = macro_column(path)
-            level = cells[row][column] if node == "q" else 1 - cells[row][column]
-            dump[probe] = VDD * level
+        for row in range(16):
+            for column in range(16):
+                q, qb = (f"xdut.xcore.{node}" for node in cell_nodes(row, column))
+                dump[q], dump[qb] = VDD * cells[row][column], VDD * (1 - cells[row][column])
         if flip and flip[0] == count:
-            probe = flip[1]
-            dump[probe + ".q"], dump[probe + ".qb"] = dump[probe + ".qb"], dump[probe + ".q"]
+            q, qb = (f"xdut.xcore.{node}" for node in cell_nodes(*flip[1]))
+            dump[q], dump[qb] = dump[qb], dump[q]
         dumps[f"after{count}"] = dump
     return dumps
-
-
-def macro_column(path):
-    parts = path.split(".")
-    if parts[2].startswith("xs"):
-        return int(parts[2][2:]) * 4
-    return int(parts[2][2:])
 
 
 def test_clean_run_scores_every_bit():
@@ -97,7 +88,7 @@ def test_worst_access_is_taken_in_both_orders():
 
 
 def test_changed_unaddressed_cell_zeroes_the_score():
-    figures = score(waves(), levels(flip=(34, "xdut.xcore.xc5.xr7")))
+    figures = score(waves(), levels(flip=(34, (7, 5))))
     assert figures["wrong_cells"] == 1
     assert figures["bits_ok"] == 0
 

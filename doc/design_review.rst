@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan of Girb was reviewed before design work by reviewers who had no part in it, working from the
+specification and the plan alone. A second review of the plan added three cases on the macro bench and the
+input latches. Each finding below has its failing case, its severity, the fix taken into the design and the
+bench, row or run that now covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Input latches that reopen at the falling edge of clk pass the next word's address and data to the
+       decoders and the write driver while the wordline is still high, so a write lands in a second word and
+       a runt wordline copies one row into the next.
+     - blocks the product
+     - The latches are transparent only while clk is low and precharge is on, which comes after every
+       wordline, wen and wsel has fallen.
+     - macro bench at every corner (cell check after each pass), control bench row ``reopen_margin``
+   * - 2
+     - A hold of 1 ns at the pins cannot be met by a synchronous master, whose flop changes 0.17 ns after
+       its clock at ff.
+     - blocks the product in its system
+     - Hold at the pin of 0 ns or less. The latches close from the clk pin through the least buffering and
+       the data path to each latch is slower than its clock path.
+     - macro bench at every corner, whose inputs are correct only from 2 ns before to 0 ns after each
+       rising edge, control bench figure ``hold_ok``
+   * - 3
+     - A symmetric schematic cell starts at its metastable point and draws tens of microamperes, which
+       loses the standby and energy rows.
+     - loses two rows
+     - Every bench presets each storage node and refuses to measure unless each is within 100 mV of a rail.
+     - macro, standby, snm, write, sense and leakage benches
+   * - 4
+     - Without a change of data between consecutive reads, the clock-to-data measure finds no edge or a
+       stale one.
+     - loses read_access
+     - The second pass reads in descending order, so every read flips all four outputs, and bits_ok is zero
+       unless 128 output transitions were measured.
+     - macro bench (``dout_transitions``)
+   * - 5
+     - Slow NMOS is weakest hot at low supply, which lay outside the first corner list.
+     - loses a row
+     - The sf corner is run at 1.62 V and 85 C (sf_hot).
+     - write_margin and sense_margin at sf_hot, the crossings run
+   * - 6
+     - The standby budget had no margin and left out the bitline junctions.
+     - loses a row
+     - 3.0 nA a cell with junctions (1.05 nA for the stretch row), with the lengths bounded by a one-cell
+       leakage bench before the widths are swept.
+     - leakage bench in make sizing and its own row, standby and standby_low rows
+   * - 7
+     - Removing two inverters from the se delay chain moves no row, so that planted fault is caught by
+       nothing.
+     - blocks CI
+     - The model's planted fault wires se from the input of its delay chain and is caught by a short bench.
+     - not built yet: waits for the read-error model (listed as pending)
+   * - 8
+     - The sense offset budget counted only the input pair.
+     - costs margin
+     - Latch devices near the input pair's area, and an offset budget of 26 mV (split target 320 mV at the
+       slowest corner).
+     - sense_margin at every corner
+   * - 9
+     - The CPU budget of CI was spent before faults and layout.
+     - blocks CI on two cores
+     - Sampled rows are few, no fault reruns a sampled row, and one macro run is timed at ss_cold.
+     - run times recorded in the README
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With mux position r mod 4 and data set by the row's parity, a row decoder that ignores addr[5:4]
+       still scores 128 bits, and a column decoder that ignores addr[1:0] writes unaddressed cells from the
+       inverse pattern to the checkerboard and back, which a final comparison cannot see.
+     - hides a broken decoder
+     - Row r uses mux position (r + floor(r/4)) mod 4, and every cell is compared with its expected state
+       after each idle cycle, after the first pass and at the end.
+     - macro bench (``wrong_cells``), tests of the pattern
+   * - 2
+     - In a cycle with cs low, precharge stays on, so a latch released by precharge alone reopens with clk
+       still high and lets the next cycle's cs and we start a write in mid-phase.
+     - corrupts a word
+     - The latches are transparent only while clk is low and precharge is on. The macro bench runs an idle
+       cycle before each write pass, with the inverse inputs (cs and we high) presented right after the edge.
+     - macro bench (cell check after each idle cycle, no stray output edge), control bench figure
+       ``idle_quiet``
+   * - 3
+     - Inputs that change 0.15 ns after the edge and hold their value until then never test the promised
+       setup of 2 ns or hold of 0 ns.
+     - hides a timing fault
+     - The macro bench applies correct cs, we, addr and din only from 2 ns before each rising edge to the
+       edge, and their inverse at all other times.
+     - macro bench at every corner
