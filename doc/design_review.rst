@@ -25,7 +25,7 @@ First review
      - blocks the product
      - The latches are transparent only while clk is low and precharge is on, which comes after every
        wordline, wen and wsel has fallen.
-     - macro bench at every corner (cell check after each pass), control bench row ``reopen_margin``
+     - macro bench at every corner (rows cells_kept and idle_dout_held), own row reopen_margin from the control bench
    * - 2
      - A hold of 1 ns at the pins cannot be met by a synchronous master, whose flop changes 0.17 ns after
        its clock at ff.
@@ -33,7 +33,7 @@ First review
      - Hold at the pin of 0 ns or less. The latches close from the clk pin through the least buffering and
        the data path to each latch is slower than its clock path.
      - macro bench at every corner, whose inputs are correct only from 2 ns before to 0 ns after each
-       rising edge, control bench figure ``hold_ok``
+       rising edge, own row input_hold from the control bench
    * - 3
      - A symmetric schematic cell starts at its metastable point and draws tens of microamperes, which
        loses the standby and energy rows.
@@ -46,7 +46,7 @@ First review
      - loses read_access
      - The second pass reads in descending order, so every read flips all four outputs, and bits_ok is zero
        unless 128 output transitions were measured.
-     - macro bench (``dout_transitions``)
+     - macro bench (bits_ok counts only with 128 transitions)
    * - 5
      - Slow NMOS is weakest hot at low supply, which lay outside the first corner list.
      - loses a row
@@ -57,7 +57,7 @@ First review
      - loses a row
      - 3.0 nA a cell with junctions (1.05 nA for the stretch row), with the lengths bounded by a one-cell
        leakage bench before the widths are swept.
-     - leakage bench in make sizing and its own row, standby and standby_low rows
+     - leakage bench in make sizing and own row cell_leakage, standby and standby_low rows
    * - 7
      - Removing two inverters from the se delay chain moves no row, so that planted fault is caught by
        nothing.
@@ -74,7 +74,7 @@ First review
      - The CPU budget of CI was spent before faults and layout.
      - blocks CI on two cores
      - Sampled rows are few, no fault reruns a sampled row, and one macro run is timed at ss_cold.
-     - run times recorded in the README
+     - run times recorded in the README and runs/macro.md
 
 Second review
 -------------
@@ -95,15 +95,15 @@ Second review
      - hides a broken decoder
      - Row r uses mux position (r + floor(r/4)) mod 4, and every cell is compared with its expected state
        after each idle cycle, after the first pass and at the end.
-     - macro bench (``wrong_cells``), tests of the pattern
+     - macro bench (own row cells_kept), tests of the pattern in tests/test_generated.py
    * - 2
      - In a cycle with cs low, precharge stays on, so a latch released by precharge alone reopens with clk
        still high and lets the next cycle's cs and we start a write in mid-phase.
      - corrupts a word
      - The latches are transparent only while clk is low and precharge is on. The macro bench runs an idle
        cycle before each write pass, with the inverse inputs (cs and we high) presented right after the edge.
-     - macro bench (cell check after each idle cycle, no stray output edge), control bench figure
-       ``idle_quiet``
+     - macro bench (own rows cells_kept and idle_dout_held), own row idle_quiet from the control
+       bench
    * - 3
      - Inputs that change 0.15 ns after the edge and hold their value until then never test the promised
        setup of 2 ns or hold of 0 ns.
