@@ -160,6 +160,15 @@ def periphery_nodes(sequence, dout=word(0) ^ 0b1111, prefix="xdut.xcore."):
     return nodes
 
 
+def output_loads():
+    """Each dout loaded by its wire and the next stage's inverter."""
+    lines = []
+    for bit in range(BITS):
+        lines.append(f"cload{bit} dout{bit} 0 {DOUT_LOAD_FF}f")
+        lines.append(f"xload{bit} dout{bit} 0 0 vdd vdd dout{bit}_next sky130_fd_sc_hd__inv_2")
+    return lines
+
+
 def input_lines(sequence):
     lines = [
         "* inputs through the source impedance",
@@ -197,9 +206,7 @@ def deck():
     data_in = " ".join(f"din{i}" for i in range(BITS))
     data_out = " ".join(f"dout{i}" for i in range(BITS))
     lines += ["", f"xdut clk cs we {address} {data_in} {data_out} vdd_macro 0 girb", "", "* output loads"]
-    for bit in range(BITS):
-        lines.append(f"cload{bit} dout{bit} 0 {DOUT_LOAD_FF}f")
-        lines.append(f"xload{bit} dout{bit} 0 0 vdd vdd dout{bit}_next sky130_fd_sc_hd__inv_2")
+    lines += output_loads()
 
     lines += ["", "* presets"]
     for probe, level in presets:
@@ -270,9 +277,7 @@ def standby_deck():
         lines.append(f"v{pin} {pin}_src 0 {'{vdd}' if value else 0}")
         lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHM}")
     lines += ["", f"xdut clk cs we {address} {data_in} {data_out} vdd_array vdd 0 girb_core", ""]
-    for bit in range(BITS):
-        lines.append(f"cload{bit} dout{bit} 0 {DOUT_LOAD_FF}f")
-        lines.append(f"xload{bit} dout{bit} 0 0 vdd vdd dout{bit}_next sky130_fd_sc_hd__inv_2")
+    lines += output_loads()
     lines.append("")
     for probe, level in presets:
         lines.append(f".ic v({probe.replace('xdut.xcore.', 'xdut.')})={'{vdd}' if level else '0'}")
@@ -335,9 +340,7 @@ def sense_read_deck():
         *input_lines(sequence),
         f"xdut {ports()} vdd vdd 0 sense_read",
     ]
-    for bit in range(BITS):
-        lines.append(f"cload{bit} dout{bit} 0 {DOUT_LOAD_FF}f")
-        lines.append(f"xload{bit} dout{bit} 0 0 vdd vdd dout{bit}_next sky130_fd_sc_hd__inv_2")
+    lines += output_loads()
     lines.append("")
     for probe, level in presets:
         lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
