@@ -54,7 +54,46 @@ transparent only while clk is low and precharge is on.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the CI run of `signoff run signoff/girb.toml` on a fresh clone (2026-12-24), on
+the schematic with junction areas and estimated wire loads. No block is drawn yet, so no figure comes from an
+extraction, and the rows that the specification holds on the extracted slice are met on the schematic only.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Checkerboard and inverse at 50 MHz, typical (macro_typical) | at least 128 bits | 128 | tt | met, schematic |
+| Checkerboard and inverse at 50 MHz, every corner (macro_corners) | at least 128 bits | 128 | every corner | met, schematic |
+| Clock-to-data read access (read_access) | at most 6 ns | 2.97 ns | ss_cold | met, schematic |
+| Read SNM (read_snm) | at least 150 mV | 237 mV | sf_hot | met, schematic |
+| Read SNM, mean minus 3 sigma of 100 seeds (read_snm_mismatch) | at least 50 mV | 232 mV | tt | met, schematic |
+| Write margin (write_margin) | at least 300 mV | 454 mV | fs_hot | met, schematic |
+| Sense offset over split, sigma of 50 seeds (sense_margin) | at most 0.167 | 0.029 | ss_cold | met, schematic |
+| Array standby (standby) | at most 1000 nA | 108 nA | ff_hot | met, schematic |
+| Energy per access (access_energy) | at most 4 pJ | 3.85 pJ | tt | met, schematic |
+| Model access time against the slice (model_access) | at most 15 % | | | not built |
+| March C- engine rows (bist_*) | | | | not built |
+| Stretch: read SNM, mean minus 3 sigma at fs_hot | at least 30 mV | 270 mV | fs_hot | met, schematic |
+| Stretch: array standby (standby_low) | at most 300 nA | 108 nA | ff_hot | met, schematic |
+
+The project's own rows hold the cycle order and the checks of the pattern: every cell matches the pattern after
+each idle cycle, after the first pass and at the end (0 cells wrong at every corner), dout never moves outside a
+read, a cycle with cs low moves nothing, the input latches reopen 601 ps after the last wordline, wen and wsel
+fall (ff_hot), precharge turns off 285 ps before any wordline rises (ff_hot), and one cell leaks 0.42 nA at
+ff_hot against its 3.0 nA share of the standby budget.
+
+| Corner | access_ns | energy_pj | split at se (mV) |
+|---|---|---|---|
+| tt | 2.10 | 3.85 | 929 |
+| ss_cold | 2.97 | 2.99 | 636 |
+| ff_hot | 1.61 | 5.44 | 1216 |
+| sf_hot | 2.73 | 3.10 | 818 |
+| fs_hot | 2.59 | 3.36 | 951 |
+
+signoff/pending lists what is still open, and CI prints it.
+
+## Run times
+
+The whole CI run took 13 min 27 s on 8 cores and 89 CPU minutes. One macro bench run on one thread took 9 min 30 s
+at tt and 11 min 13 s at ss_cold (runs/macro.md), against the plan's 15 minutes a run.
 
 ## Sign-off
 
