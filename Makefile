@@ -22,7 +22,7 @@ macro: netlists
 	@test "$(PATTERN)" = checker || { echo "unknown PATTERN $(PATTERN): only checker is built"; exit 2; }
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) macro -j $(JOBS) --out build/macro > runs/macro.log 2>&1; status=$$?; \
-	cp build/macro/spec/table.md runs/macro.md 2>/dev/null; cat runs/macro.log; exit $$status
+	cp build/macro/spec/table.md runs/macro_table.md 2>/dev/null; cat runs/macro.log; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -110,7 +110,7 @@ On a fresh machine, with ngspice, signoff and the PDK in place:
 
 ```
 python3 -m pip install numpy scipy matplotlib pytest
-make macro PATTERN=checker    # the macro bench at every corner, recorded in runs/macro.log and runs/macro.md
+make macro PATTERN=checker    # the macro bench at every corner, recorded in runs/macro.log and runs/macro_table.md
 make check                    # the tests, then signoff run on each configuration in signoff/
 ```
 
