@@ -92,7 +92,7 @@ signoff/pending lists what is still open, and CI prints it.
 
 ## Run times
 
-The whole CI run took 13 min 27 s on 8 cores and 89 CPU minutes. One macro bench run on one thread took 9 min 30 s
+The whole CI run took 12 min 49 s on 8 cores and 89 CPU minutes. One macro bench run on one thread took 9 min 30 s
 at tt and 11 min 13 s at ss_cold (runs/macro.md), against the plan's 15 minutes a run.
 
 ## Sign-off
