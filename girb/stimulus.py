@@ -133,15 +133,15 @@ def clock_levels(count):
     return changes
 
 
-def storage_nodes():
+def storage_nodes(prefix="xdut.xcore."):
     """Every preset cell node with its level, as (probe, level)."""
     nodes = []
     cells = initial_cells()
     for row in range(ROWS):
         for column in range(ROWS):
             q, qb = cell_nodes(row, column)
-            nodes.append((f"xdut.xcore.{q}", cells[row][column]))
-            nodes.append((f"xdut.xcore.{qb}", 1 - cells[row][column]))
+            nodes.append((f"{prefix}{q}", cells[row][column]))
+            nodes.append((f"{prefix}{qb}", 1 - cells[row][column]))
     return nodes
 
 
@@ -185,7 +185,6 @@ def deck():
     sequence = cycles()
     stop_ns = edge_ns(len(sequence))
     presets = storage_nodes() + periphery_nodes(sequence)
-    pins = list(sequence[0].pins)
     lines = [
         "girb macro bench: checkerboard and inverse with idle cycles",
         "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
@@ -202,10 +201,7 @@ def deck():
         *input_lines(sequence),
     ]
 
-    address = " ".join(f"addr{i}" for i in range(ADDRESS_BITS))
-    data_in = " ".join(f"din{i}" for i in range(BITS))
-    data_out = " ".join(f"dout{i}" for i in range(BITS))
-    lines += ["", f"xdut clk cs we {address} {data_in} {data_out} vdd_macro 0 girb", "", "* output loads"]
+    lines += ["", f"xdut {ports()} vdd_macro 0 girb", "", "* output loads"]
     lines += output_loads()
 
     lines += ["", "* presets"]
@@ -253,12 +249,9 @@ def standby_deck():
     """Array standby: clk and cs low, every wordline low, bitlines precharged; the array supply
     alone is measured, the periphery has its own."""
     sequence = cycles()
-    presets = storage_nodes() + periphery_nodes(sequence)
+    presets = storage_nodes(prefix="xdut.") + periphery_nodes(sequence, prefix="xdut.")
     pins = sequence[0].pins
     pins["cs"] = 0
-    address = " ".join(f"addr{i}" for i in range(ADDRESS_BITS))
-    data_in = " ".join(f"din{i}" for i in range(BITS))
-    data_out = " ".join(f"dout{i}" for i in range(BITS))
     stop_ns = STANDBY_SETTLE_NS + STANDBY_WINDOW_NS
     lines = [
         "girb array standby bench",
@@ -276,12 +269,11 @@ def standby_deck():
     for pin, value in pins.items():
         lines.append(f"v{pin} {pin}_src 0 {'{vdd}' if value else 0}")
         lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHM}")
-    lines += ["", f"xdut clk cs we {address} {data_in} {data_out} vdd_array vdd 0 girb_core", ""]
+    lines += ["", f"xdut {ports()} vdd_array vdd 0 girb_core", ""]
     lines += output_loads()
     lines.append("")
     for probe, level in presets:
-        lines.append(f".ic v({probe.replace('xdut.xcore.', 'xdut.')})={'{vdd}' if level else '0'}")
-    presets = [(probe.replace("xdut.xcore.", "xdut."), level) for probe, level in presets]
+        lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
     lines += ["", ".options interp", ".save v(vdd) i(varray)"]
     for index in range(0, len(presets), 8):
         lines.append(".save " + " ".join(f"v({probe})" for probe, _ in presets[index:index + 8]))
