@@ -5,14 +5,21 @@ PATTERN ?= checker
 JOBS ?= 5
 CORNERS := tt ss_cold ff_hot sf_hot fs_hot
 
-.PHONY: all netlists sizing macro test check signoff clean
+.PHONY: all netlists gds layout sizing macro test check signoff clean
 
-all: netlists
+all: netlists gds
 
 # regular levels and the generated benches
 netlists:
 	$(PYTHON) -m girb.netlist
 	$(PYTHON) -m girb.stimulus
+
+# draws only, so that a planted layout fault can rebuild the GDS without running signoff
+gds:
+	$(PYTHON) -m girb.layout --out build/gds
+
+layout: gds
+	$(SIGNOFF) run signoff/slice.toml
 
 sizing:
 	$(PYTHON) -m girb.sizing
@@ -27,10 +34,17 @@ macro: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	status=0; for config in signoff/*.toml; do \
+# the configurations run side by side, each into its own log, printed in turn once all have ended
+signoff: netlists gds
+	mkdir -p build/logs
+	status=0; runs=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  cat build/logs/$${run#*:}.log; \
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

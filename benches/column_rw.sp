@@ -1,37 +1,13 @@
 girb column write and read check
-.include ../circuits/bitcell.sp
-
-.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pch_b rbl rblb wbl wblb rsel_b wsel vdd vss
-xcell0 bl blb wl0 vdd vss bitcell
-xcell1 bl blb wl1 vdd vss bitcell
-xcell2 bl blb wl2 vdd vss bitcell
-xcell3 bl blb wl3 vdd vss bitcell
-xcell4 bl blb wl4 vdd vss bitcell
-xcell5 bl blb wl5 vdd vss bitcell
-xcell6 bl blb wl6 vdd vss bitcell
-xcell7 bl blb wl7 vdd vss bitcell
-xcell8 bl blb wl8 vdd vss bitcell
-xcell9 bl blb wl9 vdd vss bitcell
-xcell10 bl blb wl10 vdd vss bitcell
-xcell11 bl blb wl11 vdd vss bitcell
-xcell12 bl blb wl12 vdd vss bitcell
-xcell13 bl blb wl13 vdd vss bitcell
-xcell14 bl blb wl14 vdd vss bitcell
-xcell15 bl blb wl15 vdd vss bitcell
-xprecharge bl blb pch_b vdd precharge
-xmux bl blb rbl rblb wbl wblb rsel_b wsel vdd vss colmux
-.ends
-
 * one bit: column 0 is addressed (row 5), columns 1 to 3 are idle legs with their own cells
-xcol0 wl_off wl_off wl_off wl_off wl_off wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pch_b rbl rblb wbl wblb rsel_b wsel vdd 0 column
-xcol1 wl_off wl_off wl_off wl_off wl_off wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pch_b rbl rblb wbl wblb idle_rsel_b idle_wsel vdd 0 column
-xcol2 wl_off wl_off wl_off wl_off wl_off wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pch_b rbl rblb wbl wblb idle_rsel_b idle_wsel vdd 0 column
-xcol3 wl_off wl_off wl_off wl_off wl_off wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
-+ pch_b rbl rblb wbl wblb idle_rsel_b idle_wsel vdd 0 column
+xcol0 bl0 blb0 wl_off wl_off wl_off wl_off wl_off wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ pch_b rsel_b wsel rbl rblb wbl wblb vdd 0 column
+xcol1 bl1 blb1 wl_off wl_off wl_off wl_off wl_off wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ pch_b idle_rsel_b idle_wsel rbl rblb wbl wblb vdd 0 column
+xcol2 bl2 blb2 wl_off wl_off wl_off wl_off wl_off wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ pch_b idle_rsel_b idle_wsel rbl rblb wbl wblb vdd 0 column
+xcol3 bl3 blb3 wl_off wl_off wl_off wl_off wl_off wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
++ pch_b idle_rsel_b idle_wsel rbl rblb wbl wblb vdd 0 column
 xwrite din wen wbl wblb vdd 0 write_driver
 xsense rbl rblb pch_b se le dout vdd 0 sense_amp
 
@@ -70,44 +46,44 @@ ridle_wsel idle_wsel_src idle_wsel 50
 * presets: cell q = (row + column + 1) mod 2, lines precharged, dout opposite to the first read
 .ic v(xsense.hold)=0 v(xsense.hold_b)={vdd} v(xsense.sense)={vdd} v(xsense.sense_b)={vdd}
 .ic v(rbl)={vdd} v(rblb)={vdd} v(wbl)={vdd} v(wblb)={vdd}
-.ic v(xcol0.bl)={vdd} v(xcol0.blb)={vdd} v(xcol1.bl)={vdd} v(xcol1.blb)={vdd}
-.ic v(xcol2.bl)={vdd} v(xcol2.blb)={vdd} v(xcol3.bl)={vdd} v(xcol3.blb)={vdd}
+.ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd}
+.ic v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd}
 .ic
-+ v(xcol0.xcell0.q)={vdd} v(xcol0.xcell0.qb)=0 v(xcol0.xcell1.q)=0 v(xcol0.xcell1.qb)={vdd}
-+ v(xcol0.xcell2.q)={vdd} v(xcol0.xcell2.qb)=0 v(xcol0.xcell3.q)=0 v(xcol0.xcell3.qb)={vdd}
-+ v(xcol0.xcell4.q)={vdd} v(xcol0.xcell4.qb)=0 v(xcol0.xcell5.q)=0 v(xcol0.xcell5.qb)={vdd}
-+ v(xcol0.xcell6.q)={vdd} v(xcol0.xcell6.qb)=0 v(xcol0.xcell7.q)=0 v(xcol0.xcell7.qb)={vdd}
-+ v(xcol0.xcell8.q)={vdd} v(xcol0.xcell8.qb)=0 v(xcol0.xcell9.q)=0 v(xcol0.xcell9.qb)={vdd}
-+ v(xcol0.xcell10.q)={vdd} v(xcol0.xcell10.qb)=0 v(xcol0.xcell11.q)=0 v(xcol0.xcell11.qb)={vdd}
-+ v(xcol0.xcell12.q)={vdd} v(xcol0.xcell12.qb)=0 v(xcol0.xcell13.q)=0 v(xcol0.xcell13.qb)={vdd}
-+ v(xcol0.xcell14.q)={vdd} v(xcol0.xcell14.qb)=0 v(xcol0.xcell15.q)=0 v(xcol0.xcell15.qb)={vdd}
++ v(xcol0.q0)={vdd} v(xcol0.qb0)=0 v(xcol0.q1)=0 v(xcol0.qb1)={vdd}
++ v(xcol0.q2)={vdd} v(xcol0.qb2)=0 v(xcol0.q3)=0 v(xcol0.qb3)={vdd}
++ v(xcol0.q4)={vdd} v(xcol0.qb4)=0 v(xcol0.q5)=0 v(xcol0.qb5)={vdd}
++ v(xcol0.q6)={vdd} v(xcol0.qb6)=0 v(xcol0.q7)=0 v(xcol0.qb7)={vdd}
++ v(xcol0.q8)={vdd} v(xcol0.qb8)=0 v(xcol0.q9)=0 v(xcol0.qb9)={vdd}
++ v(xcol0.q10)={vdd} v(xcol0.qb10)=0 v(xcol0.q11)=0 v(xcol0.qb11)={vdd}
++ v(xcol0.q12)={vdd} v(xcol0.qb12)=0 v(xcol0.q13)=0 v(xcol0.qb13)={vdd}
++ v(xcol0.q14)={vdd} v(xcol0.qb14)=0 v(xcol0.q15)=0 v(xcol0.qb15)={vdd}
 .ic
-+ v(xcol1.xcell0.q)=0 v(xcol1.xcell0.qb)={vdd} v(xcol1.xcell1.q)={vdd} v(xcol1.xcell1.qb)=0
-+ v(xcol1.xcell2.q)=0 v(xcol1.xcell2.qb)={vdd} v(xcol1.xcell3.q)={vdd} v(xcol1.xcell3.qb)=0
-+ v(xcol1.xcell4.q)=0 v(xcol1.xcell4.qb)={vdd} v(xcol1.xcell5.q)={vdd} v(xcol1.xcell5.qb)=0
-+ v(xcol1.xcell6.q)=0 v(xcol1.xcell6.qb)={vdd} v(xcol1.xcell7.q)={vdd} v(xcol1.xcell7.qb)=0
-+ v(xcol1.xcell8.q)=0 v(xcol1.xcell8.qb)={vdd} v(xcol1.xcell9.q)={vdd} v(xcol1.xcell9.qb)=0
-+ v(xcol1.xcell10.q)=0 v(xcol1.xcell10.qb)={vdd} v(xcol1.xcell11.q)={vdd} v(xcol1.xcell11.qb)=0
-+ v(xcol1.xcell12.q)=0 v(xcol1.xcell12.qb)={vdd} v(xcol1.xcell13.q)={vdd} v(xcol1.xcell13.qb)=0
-+ v(xcol1.xcell14.q)=0 v(xcol1.xcell14.qb)={vdd} v(xcol1.xcell15.q)={vdd} v(xcol1.xcell15.qb)=0
++ v(xcol1.q0)=0 v(xcol1.qb0)={vdd} v(xcol1.q1)={vdd} v(xcol1.qb1)=0
++ v(xcol1.q2)=0 v(xcol1.qb2)={vdd} v(xcol1.q3)={vdd} v(xcol1.qb3)=0
++ v(xcol1.q4)=0 v(xcol1.qb4)={vdd} v(xcol1.q5)={vdd} v(xcol1.qb5)=0
++ v(xcol1.q6)=0 v(xcol1.qb6)={vdd} v(xcol1.q7)={vdd} v(xcol1.qb7)=0
++ v(xcol1.q8)=0 v(xcol1.qb8)={vdd} v(xcol1.q9)={vdd} v(xcol1.qb9)=0
++ v(xcol1.q10)=0 v(xcol1.qb10)={vdd} v(xcol1.q11)={vdd} v(xcol1.qb11)=0
++ v(xcol1.q12)=0 v(xcol1.qb12)={vdd} v(xcol1.q13)={vdd} v(xcol1.qb13)=0
++ v(xcol1.q14)=0 v(xcol1.qb14)={vdd} v(xcol1.q15)={vdd} v(xcol1.qb15)=0
 .ic
-+ v(xcol2.xcell0.q)={vdd} v(xcol2.xcell0.qb)=0 v(xcol2.xcell1.q)=0 v(xcol2.xcell1.qb)={vdd}
-+ v(xcol2.xcell2.q)={vdd} v(xcol2.xcell2.qb)=0 v(xcol2.xcell3.q)=0 v(xcol2.xcell3.qb)={vdd}
-+ v(xcol2.xcell4.q)={vdd} v(xcol2.xcell4.qb)=0 v(xcol2.xcell5.q)=0 v(xcol2.xcell5.qb)={vdd}
-+ v(xcol2.xcell6.q)={vdd} v(xcol2.xcell6.qb)=0 v(xcol2.xcell7.q)=0 v(xcol2.xcell7.qb)={vdd}
-+ v(xcol2.xcell8.q)={vdd} v(xcol2.xcell8.qb)=0 v(xcol2.xcell9.q)=0 v(xcol2.xcell9.qb)={vdd}
-+ v(xcol2.xcell10.q)={vdd} v(xcol2.xcell10.qb)=0 v(xcol2.xcell11.q)=0 v(xcol2.xcell11.qb)={vdd}
-+ v(xcol2.xcell12.q)={vdd} v(xcol2.xcell12.qb)=0 v(xcol2.xcell13.q)=0 v(xcol2.xcell13.qb)={vdd}
-+ v(xcol2.xcell14.q)={vdd} v(xcol2.xcell14.qb)=0 v(xcol2.xcell15.q)=0 v(xcol2.xcell15.qb)={vdd}
++ v(xcol2.q0)={vdd} v(xcol2.qb0)=0 v(xcol2.q1)=0 v(xcol2.qb1)={vdd}
++ v(xcol2.q2)={vdd} v(xcol2.qb2)=0 v(xcol2.q3)=0 v(xcol2.qb3)={vdd}
++ v(xcol2.q4)={vdd} v(xcol2.qb4)=0 v(xcol2.q5)=0 v(xcol2.qb5)={vdd}
++ v(xcol2.q6)={vdd} v(xcol2.qb6)=0 v(xcol2.q7)=0 v(xcol2.qb7)={vdd}
++ v(xcol2.q8)={vdd} v(xcol2.qb8)=0 v(xcol2.q9)=0 v(xcol2.qb9)={vdd}
++ v(xcol2.q10)={vdd} v(xcol2.qb10)=0 v(xcol2.q11)=0 v(xcol2.qb11)={vdd}
++ v(xcol2.q12)={vdd} v(xcol2.qb12)=0 v(xcol2.q13)=0 v(xcol2.qb13)={vdd}
++ v(xcol2.q14)={vdd} v(xcol2.qb14)=0 v(xcol2.q15)=0 v(xcol2.qb15)={vdd}
 .ic
-+ v(xcol3.xcell0.q)=0 v(xcol3.xcell0.qb)={vdd} v(xcol3.xcell1.q)={vdd} v(xcol3.xcell1.qb)=0
-+ v(xcol3.xcell2.q)=0 v(xcol3.xcell2.qb)={vdd} v(xcol3.xcell3.q)={vdd} v(xcol3.xcell3.qb)=0
-+ v(xcol3.xcell4.q)=0 v(xcol3.xcell4.qb)={vdd} v(xcol3.xcell5.q)={vdd} v(xcol3.xcell5.qb)=0
-+ v(xcol3.xcell6.q)=0 v(xcol3.xcell6.qb)={vdd} v(xcol3.xcell7.q)={vdd} v(xcol3.xcell7.qb)=0
-+ v(xcol3.xcell8.q)=0 v(xcol3.xcell8.qb)={vdd} v(xcol3.xcell9.q)={vdd} v(xcol3.xcell9.qb)=0
-+ v(xcol3.xcell10.q)=0 v(xcol3.xcell10.qb)={vdd} v(xcol3.xcell11.q)={vdd} v(xcol3.xcell11.qb)=0
-+ v(xcol3.xcell12.q)=0 v(xcol3.xcell12.qb)={vdd} v(xcol3.xcell13.q)={vdd} v(xcol3.xcell13.qb)=0
-+ v(xcol3.xcell14.q)=0 v(xcol3.xcell14.qb)={vdd} v(xcol3.xcell15.q)={vdd} v(xcol3.xcell15.qb)=0
++ v(xcol3.q0)=0 v(xcol3.qb0)={vdd} v(xcol3.q1)={vdd} v(xcol3.qb1)=0
++ v(xcol3.q2)=0 v(xcol3.qb2)={vdd} v(xcol3.q3)={vdd} v(xcol3.qb3)=0
++ v(xcol3.q4)=0 v(xcol3.qb4)={vdd} v(xcol3.q5)={vdd} v(xcol3.qb5)=0
++ v(xcol3.q6)=0 v(xcol3.qb6)={vdd} v(xcol3.q7)={vdd} v(xcol3.qb7)=0
++ v(xcol3.q8)=0 v(xcol3.qb8)={vdd} v(xcol3.q9)={vdd} v(xcol3.qb9)=0
++ v(xcol3.q10)=0 v(xcol3.qb10)={vdd} v(xcol3.q11)={vdd} v(xcol3.qb11)=0
++ v(xcol3.q12)=0 v(xcol3.qb12)={vdd} v(xcol3.q13)={vdd} v(xcol3.qb13)=0
++ v(xcol3.q14)=0 v(xcol3.qb14)={vdd} v(xcol3.q15)={vdd} v(xcol3.qb15)=0
 
 .csparam vdd_v={vdd}
 .csparam half={vdd/2}
@@ -119,12 +95,12 @@ ridle_wsel idle_wsel_src idle_wsel 50
 
 .control
 set num_threads=1
-save v(wl) v(se) v(dout) v(rbl) v(rblb) v(xcol0.xcell5.q) v(xcol0.xcell5.qb)
-+ v(xcol0.bl) v(xcol0.blb) v(xcol1.bl) v(xcol1.blb) v(xcol2.bl) v(xcol2.blb) v(xcol3.bl) v(xcol3.blb)
+save v(wl) v(se) v(dout) v(rbl) v(rblb) v(xcol0.q5) v(xcol0.qb5)
++ v(bl0) v(blb0) v(bl1) v(blb1) v(bl2) v(blb2) v(bl3) v(blb3)
 + v(xsense.hold) v(xsense.hold_b) v(pch_b)
 foreach col 0 1 2 3
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xcol{$col}.xcell{$row}.q) v(xcol{$col}.xcell{$row}.qb)
+    save v(xcol{$col}.q{$row}) v(xcol{$col}.qb{$row})
   end
 end
 run
@@ -136,8 +112,8 @@ let bad_presets = 0
 foreach col 0 1 2 3
   foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach node q qb
-      meas tran preset find v(xcol{$col}.xcell{$row}.{$node}) at=$&t_start
-      meas tran final find v(xcol{$col}.xcell{$row}.{$node}) at=$&t_end
+      meas tran preset find v(xcol{$col}.{$node}{$row}) at=$&t_start
+      meas tran final find v(xcol{$col}.{$node}{$row}) at=$&t_end
       if (abs(preset) gt 0.1) & (abs(preset - vdd_v) gt 0.1)
         let bad_presets = bad_presets + 1
       end
@@ -158,8 +134,8 @@ echo "bad_presets = $&bad_presets"
 * write time, wordline 50 % to cell nodes crossing
 meas tran wl_write1 when v(wl)=half rise=1
 meas tran wl_write0 when v(wl)=half rise=3
-meas tran flip_write1 when v(xcol0.xcell5.q)=v(xcol0.xcell5.qb) rise=1
-meas tran flip_write0 when v(xcol0.xcell5.q)=v(xcol0.xcell5.qb) fall=1
+meas tran flip_write1 when v(xcol0.q5)=v(xcol0.qb5) rise=1
+meas tran flip_write0 when v(xcol0.q5)=v(xcol0.qb5) fall=1
 let write1_ns = (flip_write1 - wl_write1)*1e9
 let write0_ns = (flip_write0 - wl_write0)*1e9
 let write_ns = write1_ns
@@ -201,7 +177,7 @@ echo "dout0_ns = $&dout0_ns"
 let precharge_mv = 0
 foreach cycle 1 2 3 4
   let t_edge = first_s + $cycle*period_s
-  foreach line xcol0.bl xcol0.blb xcol1.bl xcol1.blb xcol2.bl xcol2.blb xcol3.bl xcol3.blb rbl rblb
+  foreach line bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 rbl rblb
     meas tran line_end find v({$line}) at=$&t_edge
     let error_mv = (vdd_v - line_end)*1000
     if error_mv gt precharge_mv
@@ -216,8 +192,8 @@ let t_low1 = first_s + 10e-9
 let t_low0 = first_s + 2*period_s + 10e-9
 meas tran pch_on1 when v(pch_b)=half fall=1
 meas tran pch_on0 when v(pch_b)=half fall=3
-meas tran restored1 when v(xcol0.blb)=settled rise=1 td=$&t_low1
-meas tran restored0 when v(xcol0.bl)=settled rise=1 td=$&t_low0
+meas tran restored1 when v(blb0)=settled rise=1 td=$&t_low1
+meas tran restored0 when v(bl0)=settled rise=1 td=$&t_low0
 let restore1_ns = (restored1 - pch_on1)*1e9
 let restore0_ns = (restored0 - pch_on0)*1e9
 let restore_ns = restore1_ns

@@ -63,23 +63,23 @@ cwsel0 wsel0 0 10f
 cwsel1 wsel1 0 10f
 cwsel2 wsel2 0 10f
 cwsel3 wsel3 0 10f
-* wordlines: 16 bit cells, 1.3 fF each with 0.42 um access gates and cell wire, 1.5 fF at 0.6 um
-cwl0 wl0 0 24f
-cwl1 wl1 0 24f
-cwl2 wl2 0 24f
-cwl3 wl3 0 24f
-cwl4 wl4 0 24f
-cwl5 wl5 0 24f
-cwl6 wl6 0 24f
-cwl7 wl7 0 24f
-cwl8 wl8 0 24f
-cwl9 wl9 0 24f
-cwl10 wl10 0 24f
-cwl11 wl11 0 24f
-cwl12 wl12 0 24f
-cwl13 wl13 0 24f
-cwl14 wl14 0 24f
-cwl15 wl15 0 24f
+* wordlines: 16 bit cells, 0.75 fF of 0.42 um access gates and 1.85 fF of wire each (extracted column)
+cwl0 wl0 0 42f
+cwl1 wl1 0 42f
+cwl2 wl2 0 42f
+cwl3 wl3 0 42f
+cwl4 wl4 0 42f
+cwl5 wl5 0 42f
+cwl6 wl6 0 42f
+cwl7 wl7 0 42f
+cwl8 wl8 0 42f
+cwl9 wl9 0 42f
+cwl10 wl10 0 42f
+cwl11 wl11 0 42f
+cwl12 wl12 0 42f
+cwl13 wl13 0 42f
+cwl14 wl14 0 42f
+cwl15 wl15 0 42f
 
 * latch presets, first cycle's inputs
 .ic v(xdut.xcs.q)={vdd} v(xdut.xcs.qb)=0 v(xdut.xwe.q)={vdd} v(xdut.xwe.qb)=0
@@ -88,6 +88,14 @@ cwl15 wl15 0 24f
 .ic v(xdut.xaddr4.q)={vdd} v(xdut.xaddr4.qb)=0 v(xdut.xaddr5.q)=0 v(xdut.xaddr5.qb)={vdd}
 .ic v(xdut.xdin0.q)=0 v(xdut.xdin0.qb)={vdd} v(xdut.xdin1.q)={vdd} v(xdut.xdin1.qb)=0
 .ic v(xdut.xdin2.q)=0 v(xdut.xdin2.qb)={vdd} v(xdut.xdin3.q)={vdd} v(xdut.xdin3.qb)=0
+
+* flop second stages at the inverse, so that every line moves at the first edge
+.ic v(xdut.xwe.hold)=0 v(xdut.xwe.hold_b)={vdd}
+.ic v(xdut.xaddr0.hold)=0 v(xdut.xaddr0.hold_b)={vdd} v(xdut.xaddr1.hold)={vdd} v(xdut.xaddr1.hold_b)=0
+.ic v(xdut.xaddr2.hold)=0 v(xdut.xaddr2.hold_b)={vdd} v(xdut.xaddr3.hold)={vdd} v(xdut.xaddr3.hold_b)=0
+.ic v(xdut.xaddr4.hold)=0 v(xdut.xaddr4.hold_b)={vdd} v(xdut.xaddr5.hold)={vdd} v(xdut.xaddr5.hold_b)=0
+.ic v(xdut.xdin0.hold)={vdd} v(xdut.xdin0.hold_b)=0 v(xdut.xdin1.hold)=0 v(xdut.xdin1.hold_b)={vdd}
+.ic v(xdut.xdin2.hold)={vdd} v(xdut.xdin2.hold_b)=0 v(xdut.xdin3.hold)=0 v(xdut.xdin3.hold_b)={vdd}
 
 .save v(vdd) v(clk) v(pch_b) v(wl_en) v(rd_en) v(wr_en) v(wen) v(se) v(le)
 .save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
@@ -102,6 +110,13 @@ cwl15 wl15 0 24f
 .save v(xdut.xcs.qb) v(xdut.xwe.qb) v(xdut.xaddr0.qb) v(xdut.xaddr1.qb) v(xdut.xaddr2.qb)
 .save v(xdut.xaddr3.qb) v(xdut.xaddr4.qb) v(xdut.xaddr5.qb) v(xdut.xdin0.qb) v(xdut.xdin1.qb)
 .save v(xdut.xdin2.qb) v(xdut.xdin3.qb)
+.save v(xdut.xwe.hold) v(xdut.xwe.hold_b) v(xdut.we_l) v(xdut.we_lb)
+.save v(xdut.xaddr0.hold) v(xdut.xaddr1.hold) v(xdut.xaddr2.hold) v(xdut.xaddr3.hold) v(xdut.xaddr4.hold)
+.save v(xdut.xaddr5.hold) v(xdut.xdin0.hold) v(xdut.xdin1.hold) v(xdut.xdin2.hold) v(xdut.xdin3.hold)
+.save v(xdut.xaddr0.hold_b) v(xdut.xaddr1.hold_b) v(xdut.xaddr2.hold_b) v(xdut.xaddr3.hold_b) v(xdut.xaddr4.hold_b)
+.save v(xdut.xaddr5.hold_b) v(xdut.xdin0.hold_b) v(xdut.xdin1.hold_b) v(xdut.xdin2.hold_b) v(xdut.xdin3.hold_b)
+.save v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(a0_b) v(a1_b) v(a2_b) v(a3_b) v(a4_b) v(a5_b)
+.save v(d0) v(d1) v(d2) v(d3)
 
 * without minbreak, ngspice stops with a time step too small at the second clk edge
 .option minbreak=1e-14
@@ -135,6 +150,15 @@ foreach name cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
     let preset_ok = 0
   end
 end
+foreach name we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
+  foreach node hold hold_b
+    let level = -10
+    meas tran level find v(xdut.x{$name}.{$node}) at=4e-9 > /dev/null
+    if abs(level - half) < half - 0.1 | abs(level - half) > half + 0.1
+      let preset_ok = 0
+    end
+  end
+end
 
 * envelopes
 let wlany = v(wl0)
@@ -162,6 +186,52 @@ foreach edge 5e-9 25e-9 45e-9 65e-9 85e-9
     let want = supply*(vin gt half)
     if abs(vearly - want) > tenth | abs(vlate - want) > tenth | vin < -1
       let hold_ok = 0
+    end
+  end
+end
+
+* flop outputs settled on the presented values when wl_en starts to rise; the cs-low cycle has no
+* wl_en and is checked 2 ns after its edge
+let input_lead_ps = 1e6
+let we_l = v(xdut.we_l)
+let we_lb = v(xdut.we_lb)
+let want_we_l = v(we)
+let want_we_lb = supply - v(we)
+foreach index 0 1 2 3 4 5
+  let a{$index} = v(a{$index})
+  let a{$index}_b = v(a{$index}_b)
+  let want_a{$index} = v(addr{$index})
+  let want_a{$index}_b = supply - v(addr{$index})
+end
+foreach index 0 1 2 3
+  let d{$index} = v(d{$index})
+  let want_d{$index} = v(din{$index})
+end
+foreach edge 5e-9 25e-9 45e-9 65e-9 85e-9
+  let before = $edge - 0.2e-9
+  let start = $edge - 1e-9
+  let check = $edge + 2e-9
+  let tenable = -1
+  meas tran tenable when v(wl_en)=tenth rise=1 td=$&start > /dev/null
+  if tenable > start & tenable < check
+    let check = tenable
+  end
+  foreach line we_l we_lb a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3
+    let vin = -10
+    let vline = -10
+    meas tran vin find want_$line at=$&before > /dev/null
+    meas tran vline find $line at=$&check > /dev/null
+    if abs(vline - supply*(vin gt half)) > tenth | vin < -1
+      let hold_ok = 0
+    end
+    * last time on the wrong side of half before the check
+    let wrong = (time gt start)*(time lt check)*(abs($line - supply*(vin gt half)) gt half)
+    let tline = vecmax(time*wrong)
+    if tline > start & tenable > start & tenable < $edge + 2e-9
+      let lead = (tenable - tline)*1e12
+      if lead < input_lead_ps
+        let input_lead_ps = lead
+      end
     end
   end
 end
@@ -384,6 +454,7 @@ if preset_ok < 1
   let select_ok = 0
   let cslow_quiet = 0
   let hold_ok = 0
+  let input_lead_ps = -1
   let wrong_row_max_mv = 10000
 end
 
@@ -398,6 +469,7 @@ echo "reopen_margin_ps = $&reopen_margin_ps"
 echo "select_ok = $&select_ok"
 echo "cslow_quiet = $&cslow_quiet"
 echo "hold_ok = $&hold_ok"
+echo "input_lead_ps = $&input_lead_ps"
 echo "wrong_row_max_mv = $&wrong_row_max_mv"
 .endc
 .end

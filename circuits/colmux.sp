@@ -8,14 +8,4 @@ xread_blb blb rsel_b rblb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.
 xwrite_bl wbl wsel bl vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwrite_blb wblb wsel blb vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads
-* bitline periphery run (2 fF) is held here, not in the precharge, which has no vss
-cbl bl vss 2f
-cblb blb vss 2f
-
-* a quarter of 15 um of sense line and of write line, at 0.2 fF/um
-crbl rbl vss 0.75f
-crblb rblb vss 0.75f
-cwbl wbl vss 0.75f
-cwblb wblb vss 0.75f
 .ends

@@ -1,4 +1,4 @@
-* girb control: input latches, clocked nand gating, se delay chain
+* girb control: input latches and flops, clocked nand gating, se delay chain
 .subckt control clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
 + a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3
 + pch_b wl_en rd_en wr_en wen se le vdd vss
@@ -10,19 +10,24 @@ xidle pch_b timer idle vdd vss control_nor2
 xbusy idle busy vdd vss control_inv4
 xopen clk busy open vdd vss control_open
 
-* input latches
-xcs cs clk busy open cs_l cs_lb vdd vss control_latch
-xwe we clk busy open we_l we_lb vdd vss control_latch
-xaddr0 addr0 clk busy open a0 a0_b vdd vss control_latch
-xaddr1 addr1 clk busy open a1 a1_b vdd vss control_latch
-xaddr2 addr2 clk busy open a2 a2_b vdd vss control_latch
-xaddr3 addr3 clk busy open a3 a3_b vdd vss control_latch
-xaddr4 addr4 clk busy open a4 a4_b vdd vss control_latch
-xaddr5 addr5 clk busy open a5 a5_b vdd vss control_latch
-xdin0 din0 clk busy open d0 d0_b vdd vss control_latch
-xdin1 din1 clk busy open d1 d1_b vdd vss control_latch
-xdin2 din2 clk busy open d2 d2_b vdd vss control_latch
-xdin3 din3 clk busy open d3 d3_b vdd vss control_latch
+* cs latch
+* cs gates the access at the edge itself, so it cannot wait for a second stage
+xcs cs clk busy open cs_l vdd vss control_latch
+
+* we, address and data flops
+* a latch as above, then a second stage that follows it only while clk is high, so that the
+* decoders and write drivers see one change a cycle, just after the edge and before wl_en rises
+xwe we clk busy open we_l we_lb vdd vss control_flop
+xaddr0 addr0 clk busy open a0 a0_b vdd vss control_flop
+xaddr1 addr1 clk busy open a1 a1_b vdd vss control_flop
+xaddr2 addr2 clk busy open a2 a2_b vdd vss control_flop
+xaddr3 addr3 clk busy open a3 a3_b vdd vss control_flop
+xaddr4 addr4 clk busy open a4 a4_b vdd vss control_flop
+xaddr5 addr5 clk busy open a5 a5_b vdd vss control_flop
+xdin0 din0 clk busy open d0 d0_b vdd vss control_flop
+xdin1 din1 clk busy open d1 d1_b vdd vss control_flop
+xdin2 din2 clk busy open d2 d2_b vdd vss control_flop
+xdin3 din3 clk busy open d3 d3_b vdd vss control_flop
 
 * clock buffer and access gating
 xck1 clk clk_b vdd vss control_inv
@@ -61,7 +66,7 @@ xle2 le1 le2 vdd vss control_delay
 xle_n access we_lb le2 le_b vdd vss control_nand3
 xle le_b le vdd vss control_inv2
 
-* wires across the twelve latches, about 60 um each
+* wires across the twelve input stages, about 60 um each
 cclk clk vss 9f
 cbusy busy vss 9f
 copen open vss 9f
@@ -78,17 +83,18 @@ cd3 d3 vss 4f
 .ends
 
 * input latch, transparent while open is high and both clk and busy are low
-.subckt control_latch d clk busy open y y_b vdd vss
+.subckt control_latch d clk busy open y vdd vss
 * minimum input buffer, which also adds hold margin against the nor delay on open
+* the first stage follows the pin through the low phase, so every device here is kept small
 xbn1 d1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbp1 d1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbp1 d1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbn2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbp2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbp2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pass gate, 2x nmos and a series pmos pair on clk and busy at 3x
-xgn d2 open q vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgp1 d2 clk gp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xgp2 gp busy q vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* pass gate, minimum nmos and a series pmos pair on clk and busy at 2x
+xgn d2 open q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp1 d2 clk gp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgp2 gp busy q vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * storage, minimum; the feedback is off while open, so the pass gate never fights it
 xsn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -99,11 +105,52 @@ xkn1 q qb k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 xkn2 k2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkn3 k2 busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* outputs, 2x for decoder inputs and wire
+* output, 2x for the access nand
 xon y qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xop y qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xobn y_b q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xobp y_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends
+
+* flop: the input latch, then a second stage set or cleared while clk is high
+.subckt control_flop d clk busy open y y_b vdd vss
+* input buffer, pass gate and storage as in control_latch
+xbn1 d1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp1 d1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbn2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbp2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgn d2 open q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp1 d2 clk gp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgp2 gp busy q vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkp1 k1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkp2 q open k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkn1 q qb k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkn2 k2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkn3 k2 busy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* second stage, clk nearest the output so that a pull-down starts from a discharged middle node
+xset hold_b clk set_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xset_q set_mid q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear hold clk clear_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclear_q clear_mid qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* keepers; while clk is high, the pull-up of the side that the first stage wants low is cut by
+* q or qb, so the minimum stacks need not fight it, and while clk is low both pull-ups are on,
+* so neither side floats while the first stage follows the pin
+xkeep_q up_b q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeep_sb up_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_pb hold_b hold up_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeep_nb hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_qb up qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeep_s up clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkeep_p hold hold_b up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeep_n hold hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* outputs, 2x for decoder inputs and wire
+xon y hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xop y hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xobn y_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xobp y_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
 
 * latch-enable nor; the wide clk pull-down alone closes the nmos side of twelve pass gates

@@ -6,8 +6,4 @@ xpd out in vss vss sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=
 xpu out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * access: minimum size, the weakest read disturb for the area
 xpg bit wl out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire loads: one cell height of bitline, half a cell width of wordline
-cbit bit vss 0.3f
-cwl wl vss 0.25f
 .ends

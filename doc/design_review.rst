@@ -111,3 +111,57 @@ Second review
      - The macro bench applies correct cs, we, addr and din only from 2 ns before each rising edge to the
        edge, and their inverse at all other times.
      - macro bench at every corner
+
+Review of the first landing
+---------------------------
+
+The macro as first landed, on the schematic at all five corners, was reviewed together with the plan for the
+slice layout. Its findings, and two of the layout plan's, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Access energy was 3.85 pJ against 4 pJ at tt on the schematic, a margin of 4 % before the extracted
+       wiring. The latched address and data lines followed the inverted bench inputs twice in every low
+       phase, because the input latches were transparent then.
+     - loses access_energy once extracted
+     - we, addr and din pass through a latch and a second stage that changes once a cycle, just after the
+       rising edge; cs stays a latch, because it gates the access at the edge itself. Hold at the pin is
+       still 0 ns or less.
+     - access_energy on the extracted slices (3.93 pJ at tt, a margin of 1.7 %, short of the 10 % aimed at),
+       own row input_hold, attempts in runs/energy.md
+   * - 2
+     - The sense lines float while precharge is off and rise up to 77 mV above vdd at tt from the coupling
+       of the precharge and select edges, in writes and idle cycles too.
+     - could flip a latch
+     - None needed. While se is low the sense amplifier holds sense and sense_b at vdd and its tail is off,
+       and the hold latch moves only through le, in reads.
+     - one macro run at tt with the sense amplifier and hold latch nodes written out (runs/sense_float.md)
+   * - 3
+     - The row decoder still sized and described its wordline driver for 0.6 um access gates, while the
+       access device is 0.42 um.
+     - misleads a reader
+     - The driver's comment now gives the 0.42 um load.
+     - control bench and macro bench (wordline timing)
+   * - 4
+     - The slice bench loads the slice's sense and write lines with three columns. If those columns are
+       schematic only, the slice row fails in a configuration of kind analog with a perfect layout, and so
+       does an array drawn without its periphery.
+     - blocks the layout
+     - The layout script draws the column (16 cells, precharge and mux leg) as a cell of its own, listed with
+       its layout, and the slice bench loads the slice with three drawn columns.
+     - slice_read_write at every corner (signoff run signoff/slice.toml)
+   * - 5
+     - A planted layout fault whose build is the whole layout target ends in a signoff run, which exits
+       non-zero on the faulty copy, so the fault counts as not caught.
+     - blocks CI
+     - make gds only draws, and make layout is make gds followed by the signoff run. The layout fault is
+       built with make gds.
+     - the fault write_pulldown_narrow in signoff/slice.toml, caught by lvs

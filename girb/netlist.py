@@ -14,10 +14,21 @@ def wordlines():
     return " ".join(f"wl{row}" for row in range(ROWS))
 
 
+# estimated wire loads of the columns that stay schematic (the bits of the sense bench that only load the
+# read row): a cell height of bitline and half a cell width of wordline for each half cell, and the
+# bitline's run through the precharge and mux leg
+BITLINE_CELL_FF = 0.3
+BITLINE_PERIPHERY_FF = 2.0
+WORDLINE_HALF_CELL_FF = 0.25
+# a quarter of 15 um of sense line and of write line, at 0.2 fF/um, for each mux leg
+LEG_LINE_FF = 0.75
+
+
 def column():
     lines = [GENERATED, f".subckt column bl blb {wordlines()} pch_b rsel_b wsel rbl rblb wbl wblb vdd vss"]
     for row in range(ROWS):
-        lines.append(f"xr{row} bl blb wl{row} vdd vss bitcell")
+        lines.append(f"xa{row} bl wl{row} qb{row} q{row} vdd vss halfcell")
+        lines.append(f"xb{row} blb wl{row} q{row} qb{row} vdd vss halfcell")
     lines.append("xpre bl blb pch_b vdd precharge")
     lines.append("xmux bl blb rbl rblb wbl wblb rsel_b wsel vdd vss colmux")
     lines.append(".ends")
@@ -36,9 +47,42 @@ def slice_():
     return "\n".join(lines) + "\n"
 
 
+def array():
+    rsel = " ".join(f"rsel_b{m}" for m in range(MUX))
+    wsel = " ".join(f"wsel{m}" for m in range(MUX))
+    data_in = " ".join(f"din{b}" for b in range(BITS))
+    data_out = " ".join(f"dout{b}" for b in range(BITS))
+    lines = [GENERATED, f".subckt array {wordlines()} pch_b {rsel} {wsel} {data_in} wen se le {data_out} vdd_array vdd vss"]
+    for bit in range(BITS):
+        lines += [
+            f"xwd{bit} din{bit} wen wbl{bit} wblb{bit} vdd vss write_driver",
+            f"xsa{bit} rbl{bit} rblb{bit} pch_b se le dout{bit} vdd vss sense_amp",
+        ]
+        for position in range(MUX):
+            index = bit * MUX + position
+            lines.append(
+                f"xcol{index} bl{index} blb{index} {wordlines()} pch_b rsel_b{position} wsel{position} "
+                f"rbl{bit} rblb{bit} wbl{bit} wblb{bit} vdd_array vss column"
+            )
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+# signoff maps schematic probe names onto an extraction only where the drawn cell is instantiated by the
+# bench itself, so nodes inside a slice of the macro are named as in the slice's flat extraction (x1/n
+# as x1_n), and benches that use these names run on the extracted slice only
 def cell_nodes(row, column_index):
-    """Storage nodes (q, qb) of a bit cell inside girb_core, for probes and presets."""
-    return f"q_r{row}_c{column_index}", f"qb_r{row}_c{column_index}"
+    """Storage nodes (q, qb) of a bit cell inside girb_core, for probes and presets. The first column
+    of each bit is the one inside its slice."""
+    bit, position = divmod(column_index, MUX)
+    if position == 0:
+        return f"xslice{bit}.xcol_q{row}", f"xslice{bit}.xcol_qb{row}"
+    return f"xcol{column_index}.q{row}", f"xcol{column_index}.qb{row}"
+
+
+def hold_nodes(bit):
+    """The sense amplifier's hold latch of one bit, inside girb_core."""
+    return f"xslice{bit}.xsa_hold", f"xslice{bit}.xsa_hold_b"
 
 
 def periphery_lines():
@@ -57,25 +101,47 @@ def periphery_lines():
     ]
 
 
-def bit_lines(bit, rows=range(ROWS)):
-    """Write driver, sense amplifier and the four columns of one bit, with the cells of the given rows."""
+def bit_lines(bit):
+    """The slice of one bit, with its other three columns on its sense and write lines."""
+    lines = [
+        f"xslice{bit} {wordlines()} pch_b rsel_b0 wsel0 d{bit} wen se le dout{bit} "
+        f"rbl{bit} rblb{bit} wbl{bit} wblb{bit} vdd_array vdd vss slice",
+    ]
+    # the slice holds its own leg's run of these lines
+    for line in ("rbl", "rblb", "wbl", "wblb"):
+        lines.append(f"c{line}{bit} {line}{bit} vss {(MUX - 1) * LEG_LINE_FF:g}f")
+    for position in range(1, MUX):
+        column = bit * MUX + position
+        lines.append(
+            f"xcol{column} bl{column} blb{column} {wordlines()} pch_b rsel_b{position} wsel{position} "
+            f"rbl{bit} rblb{bit} wbl{bit} wblb{bit} vdd_array vss column"
+        )
+    return lines
+
+
+def bit_row_lines(bit, row):
+    """One bit as leaves, with the cells of one row only and estimated wire loads: a load on the
+    wordline and selects where the whole array would cost too much time."""
     lines = [
         f"xwd{bit} d{bit} wen wbl{bit} wblb{bit} vdd vss write_driver",
         f"xsa{bit} rbl{bit} rblb{bit} pch_b se le dout{bit} vdd vss sense_amp",
     ]
+    for line in ("rbl", "rblb", "wbl", "wblb"):
+        lines.append(f"c{line}{bit} {line}{bit} vss {MUX * LEG_LINE_FF:g}f")
     for position in range(MUX):
         column = bit * MUX + position
+        q, qb = f"q_r{row}_c{column}", f"qb_r{row}_c{column}"
+        bitline_ff = ROWS * BITLINE_CELL_FF + BITLINE_PERIPHERY_FF
         lines += [
             f"xpre{column} bl{column} blb{column} pch_b vdd_array precharge",
             f"xmux{column} bl{column} blb{column} rbl{bit} rblb{bit} wbl{bit} wblb{bit} "
             f"rsel_b{position} wsel{position} vdd_array vss colmux",
+            f"cbl{column} bl{column} vss {bitline_ff:g}f",
+            f"cblb{column} blb{column} vss {bitline_ff:g}f",
+            f"xa_r{row}_c{column} bl{column} wl{row} {qb} {q} vdd_array vss halfcell",
+            f"xb_r{row}_c{column} blb{column} wl{row} {q} {qb} vdd_array vss halfcell",
+            f"cwl_c{column} wl{row} vss {2 * WORDLINE_HALF_CELL_FF:g}f",
         ]
-        for row in rows:
-            q, qb = cell_nodes(row, column)
-            lines += [
-                f"xa_r{row}_c{column} bl{column} wl{row} {qb} {q} vdd_array vss halfcell",
-                f"xb_r{row}_c{column} blb{column} wl{row} {q} {qb} vdd_array vss halfcell",
-            ]
     return lines
 
 
@@ -89,8 +155,8 @@ def ports():
 def top():
     lines = [
         GENERATED,
-        "* The macro is typed flat down to the leaves. Nested levels made ngspice's subcircuit",
-        "* expansion of the macro take 157 s against 4 s flat. The bit cells repeat bitcell.sp.",
+        "* The macro is four slices, one a bit, each with three more columns on its sense and",
+        "* write lines. Both are drawn cells, whose wiring comes from their extraction.",
         f".subckt girb_core {ports()} vdd_array vdd vss",
         "",
         "* control and decoders",
@@ -113,7 +179,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="circuits", type=Path)
     args = parser.parse_args()
-    for name, text in (("column", column()), ("slice", slice_()), ("girb", top())):
+    for name, text in (("column", column()), ("slice", slice_()), ("array", array()), ("girb", top())):
         (args.out / f"{name}.sp").write_text(text)
 
 

@@ -4,7 +4,7 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from girb.netlist import BITS, MUX, ROWS, bit_lines, cell_nodes, periphery_lines, ports
+from girb.netlist import BITS, MUX, ROWS, bit_lines, bit_row_lines, cell_nodes, hold_nodes, periphery_lines, ports
 
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 5.0
@@ -145,18 +145,23 @@ def storage_nodes(prefix="xdut.xcore."):
     return nodes
 
 
-def periphery_nodes(sequence, dout=word(0) ^ 0b1111, prefix="xdut.xcore."):
+def periphery_nodes(sequence, dout=word(0) ^ 0b1111, prefix="xdut.xcore.", sliced=range(BITS)):
     """Preset latch nodes of the control and the sense amplifiers, as (probe, level). The input
-    latches start transparent, holding the inverse of the first cycle's inputs."""
+    latches start transparent, holding the inverse of the first cycle's inputs, and the second stages
+    of the flops (all inputs but cs) hold the same."""
     first = sequence[0].pins
     nodes = []
     for pin, value in first.items():
         nodes.append((f"{prefix}xctl.x{pin}.q", 1 - value))
         nodes.append((f"{prefix}xctl.x{pin}.qb", value))
+        if pin != "cs":
+            nodes.append((f"{prefix}xctl.x{pin}.hold", 1 - value))
+            nodes.append((f"{prefix}xctl.x{pin}.hold_b", value))
     for bit in range(BITS):
         level = (dout >> bit) & 1
-        nodes.append((f"{prefix}xsa{bit}.hold", level))
-        nodes.append((f"{prefix}xsa{bit}.hold_b", 1 - level))
+        hold, hold_b = hold_nodes(bit) if bit in sliced else (f"xsa{bit}.hold", f"xsa{bit}.hold_b")
+        nodes.append((f"{prefix}{hold}", level))
+        nodes.append((f"{prefix}{hold_b}", 1 - level))
     return nodes
 
 
@@ -307,9 +312,9 @@ def sense_read_deck():
     for column in range(ROWS):
         for row in range(ROWS) if column < MUX else [SENSE_ROW]:
             level = int(row == SENSE_ROW and column in read_columns)
-            q, qb = cell_nodes(row, column)
+            q, qb = cell_nodes(row, column) if column < MUX else (f"q_r{row}_c{column}", f"qb_r{row}_c{column}")
             presets += [(f"xdut.{q}", level), (f"xdut.{qb}", 1 - level)]
-    presets += periphery_nodes(sequence, dout=0, prefix="xdut.")
+    presets += periphery_nodes(sequence, dout=0, prefix="xdut.", sliced=[0])
     probes = ["xdut.se", "xdut.rbl0", "xdut.rblb0"] + [f"dout{bit}" for bit in range(BITS)]
     probes += [probe for probe, _ in presets]
 
@@ -317,14 +322,14 @@ def sense_read_deck():
         "girb sense read: split at the sense lines at the se edge",
         "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
         "",
-        "* control, row driver and the columns of bit 0; the other bits keep their periphery,",
-        "* columns and the cells of the read row, which load the wordline and the selects",
+        "* control, row driver and bit 0 as in the macro; the other bits keep their periphery,",
+        "* columns and the cells of the read row as leaves, which load the wordline and the selects",
         f".subckt sense_read {ports()} vdd_array vdd vss",
         *periphery_lines(),
         *bit_lines(0),
     ]
     for bit in range(1, BITS):
-        lines += bit_lines(bit, rows=[SENSE_ROW])
+        lines += bit_row_lines(bit, SENSE_ROW)
     lines += [
         ".ends",
         "",
@@ -446,6 +451,249 @@ def sense_offset_deck():
     return "\n".join(lines) + "\n"
 
 
+SLICE_ROWS = (0, ROWS - 1)
+SLICE_LOAD_COLUMNS = 3
+SLICE_FIRST_NS = 1.0
+
+
+def slice_cycles():
+    """Both values written and read back in the nearest and farthest rows; every read flips dout."""
+    near, far = SLICE_ROWS
+    return [
+        ("write", near, 1), ("write", far, 0), ("read", near, 1), ("read", far, 0),
+        ("write", near, 0), ("write", far, 1), ("read", far, 1), ("read", near, 0),
+    ]
+
+
+def strobe(windows):
+    """Levels of a strobe that is high in the given (start, stop) windows, in ns."""
+    changes = [(0.0, 0)]
+    for start, stop in windows:
+        changes += [(start, 1), (stop, 0)]
+    return changes
+
+
+def read_back_checks(presets, latch, written, stop_ns, strobes):
+    """Measures of a read-back bench: presets near a rail before the first edge, cells not written
+    unchanged at the end, and each (dout node, edge, value) of strobes at the end of the read's high phase."""
+    lines = ["* presets near a rail before the first edge; cells not written unchanged at the end"]
+    lines += ["let bad_presets = 0", "let wrong_cells = 0"]
+    for probe, level in presets + latch:
+        lines += [
+            f"meas tran level find v({probe}) at={SLICE_FIRST_NS / 2:g}n",
+            "let bad_presets = bad_presets + ((abs(level) gt 0.1) & (abs(level - vdd_v) gt 0.1))",
+        ]
+        if probe in written or probe in dict(latch):
+            continue
+        lines += [
+            f"meas tran level find v({probe}) at={stop_ns - 0.5:g}n",
+            f"let wrong_cells = wrong_cells + (abs(level - {'vdd_v' if level else '0'}) gt 0.1)",
+        ]
+    lines += ["", "* dout at the end of each read's high phase", "let bits_ok = 0"]
+    for node, edge, value in strobes:
+        lines += [
+            f"meas tran level find v({node}) at={edge + 9.0:g}n",
+            f"let bits_ok = bits_ok + ((level gt vdd_v/2) eq {value})",
+        ]
+    lines += [
+        "if (bad_presets gt 0) | (wrong_cells gt 0)",
+        "  let bits_ok = 0",
+        "end",
+        'echo "bad_presets = $&bad_presets"',
+        'echo "wrong_cells = $&wrong_cells"',
+        'echo "bits_ok = $&bits_ok"',
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def slice_deck():
+    """Drawn slice with three drawn columns on its sense and write lines, driven on the control's cycle
+    timing (pch_b 0.3 ns, wordline and selects 0.8 ns, read select 0.6 ns, se 1.3 ns, le 1.5 ns after the
+    edge, all back by 10.3 to 10.7 ns) through the source impedance."""
+    sequence = slice_cycles()
+    edges = [SLICE_FIRST_NS + PERIOD_NS * index for index in range(len(sequence))]
+    stop_ns = SLICE_FIRST_NS + PERIOD_NS * len(sequence)
+    reads = [(edge, kind, row, value) for edge, (kind, row, value) in zip(edges, sequence) if kind == "read"]
+    writes = [(edge, row, value) for edge, (kind, row, value) in zip(edges, sequence) if kind == "write"]
+    near, far = SLICE_ROWS
+    drives = {
+        "pch_b": strobe([(edge + 0.3, edge + 10.6) for edge in edges]),
+        "rsel_b": [(t, 1 - level) for t, level in strobe([(edge + 0.6, edge + 10.3) for edge, *_ in reads])],
+        "wsel": strobe([(edge + 0.8, edge + 10.3) for edge, *_ in writes]),
+        "wen": strobe([(edge + 0.8, edge + 10.3) for edge, *_ in writes]),
+        "se": strobe([(edge + 1.3, edge + 10.7) for edge, *_ in reads]),
+        "le": strobe([(edge + 1.5, edge + 10.3) for edge, *_ in reads]),
+        f"wl{near}": strobe([(edge + 0.8, edge + 10.3) for edge, (_, row, _) in zip(edges, sequence) if row == near]),
+        f"wl{far}": strobe([(edge + 0.8, edge + 10.3) for edge, (_, row, _) in zip(edges, sequence) if row == far]),
+    }
+    din = [(0.0, writes[0][2])]
+    for edge, _, value in writes[1:]:
+        din.append((edge - SETUP_NS, value))
+    drives["din"] = din
+
+    # cell q levels: the slice's column holds the inverse of what each row gets first, the load
+    # columns a checkerboard
+    columns = ["xslice.xcol"] + [f"xload{index}" for index in range(1, SLICE_LOAD_COLUMNS + 1)]
+    presets = []
+    for number, column in enumerate(columns):
+        for row in range(ROWS):
+            if number == 0 and row in SLICE_ROWS:
+                level = 1 - next(value for kind, cell_row, value in sequence if cell_row == row)
+            else:
+                level = (row + number) % 2
+            presets += [(f"{column}.q{row}", level), (f"{column}.qb{row}", 1 - level)]
+    latch = [("xslice.xsa.hold", 1 - reads[0][3]), ("xslice.xsa.hold_b", reads[0][3])]
+    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
+
+    lines = [
+        "girb slice bench: the drawn slice writes and reads back both values in rows 0 and 15",
+        "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "vidle_rsel idle_rsel_src 0 {vdd}",
+        f"ridle_rsel idle_rsel_src idle_rsel_b {SOURCE_OHM}",
+        "vidle_wsel idle_wsel_src 0 0",
+        f"ridle_wsel idle_wsel_src idle_wsel {SOURCE_OHM}",
+        "vwl_off wl_off_src 0 0",
+        f"rwl_off wl_off_src wl_off {SOURCE_OHM}",
+        "",
+        "* strobes and data through the source impedance",
+    ]
+    for name, changes in drives.items():
+        lines.append(f"v{name} {name}_src 0 {pwl(changes)}")
+        lines.append(f"r{name} {name}_src {name} {SOURCE_OHM}")
+    held = " ".join(f"wl{row}" if row in SLICE_ROWS else "wl_off" for row in range(ROWS))
+    lines += [
+        "",
+        f"xslice {held} pch_b rsel_b wsel din wen se le dout rbl rblb wbl wblb vdd vdd 0 slice",
+    ]
+    for index in range(1, SLICE_LOAD_COLUMNS + 1):
+        lines.append(f"xload{index} bl{index} blb{index} {held} pch_b idle_rsel_b idle_wsel "
+                     "rbl rblb wbl wblb vdd 0 column")
+    lines += [
+        "",
+        "* dout load",
+        f"cdout dout 0 {DOUT_LOAD_FF}f",
+        "xnext dout 0 0 vdd vdd dout_next sky130_fd_sc_hd__inv_2",
+        "",
+    ]
+    for probe, level in presets + latch:
+        lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
+    lines += [
+        "",
+        ".csparam vdd_v={vdd}",
+        f".tran {STEP_NS * 1000:.0f}p {stop_ns:g}n 0 50p",
+        "",
+        ".control",
+        "save v(dout) v(rbl) v(rblb) v(se) " + " ".join(f"v({probe})" for probe, _ in latch),
+    ]
+    for index in range(0, len(presets), 8):
+        lines.append("save " + " ".join(f"v({probe})" for probe, _ in presets[index:index + 8]))
+    written = {f"{columns[0]}.q{row}" for row in SLICE_ROWS} | {f"{columns[0]}.qb{row}" for row in SLICE_ROWS}
+    lines += ["run", ""]
+    lines += read_back_checks(presets, latch, written, stop_ns, [("dout", edge, value) for edge, _, _, value in reads])
+    return "\n".join(lines) + "\n"
+
+ARRAY_POSITIONS = (0, MUX - 1)
+
+
+def array_cycles():
+    """The slice's pattern at the first mux position and then at the last, so that the cells of the
+    array's first and last columns are written and read in rows 0 and 15."""
+    return [(kind, row, value, position) for position in ARRAY_POSITIONS for kind, row, value in slice_cycles()]
+
+
+def array_deck():
+    """Drawn array on the slice bench's drive and strobe timing. Every bit is written with the same
+    data, and dout0 and dout3 are judged at mux positions 0 and 3, which read the corner columns."""
+    sequence = array_cycles()
+    edges = [SLICE_FIRST_NS + PERIOD_NS * index for index in range(len(sequence))]
+    stop_ns = SLICE_FIRST_NS + PERIOD_NS * len(sequence)
+    reads = [(edge, row, value, position) for edge, (kind, row, value, position) in zip(edges, sequence)
+             if kind == "read"]
+    writes = [(edge, row, value, position) for edge, (kind, row, value, position) in zip(edges, sequence)
+              if kind == "write"]
+    drives = {
+        "pch_b": strobe([(edge + 0.3, edge + 10.6) for edge in edges]),
+        "wen": strobe([(edge + 0.8, edge + 10.3) for edge, *_ in writes]),
+        "se": strobe([(edge + 1.3, edge + 10.7) for edge, *_ in reads]),
+        "le": strobe([(edge + 1.5, edge + 10.3) for edge, *_ in reads]),
+    }
+    for position in range(MUX):
+        selected = [(edge + 0.6, edge + 10.3) for edge, _, _, at in reads if at == position]
+        drives[f"rsel_b{position}"] = [(t, 1 - level) for t, level in strobe(selected)]
+        drives[f"wsel{position}"] = strobe([(edge + 0.8, edge + 10.3) for edge, _, _, at in writes if at == position])
+    for row in SLICE_ROWS:
+        drives[f"wl{row}"] = strobe([(edge + 0.8, edge + 10.3) for edge, (_, at, *_) in zip(edges, sequence) if at == row])
+    din = [(0.0, writes[0][2])]
+    for edge, _, value, _ in writes[1:]:
+        din.append((edge - SETUP_NS, value))
+    for bit in range(BITS):
+        drives[f"din{bit}"] = din
+
+    # written cells hold the inverse of what they get first, the others a checkerboard
+    first = {}
+    for _, row, value, position in writes:
+        first.setdefault((row, position), value)
+    presets, written = [], set()
+    for index in range(BITS * MUX):
+        for row in range(ROWS):
+            key = (row, index % MUX)
+            level = 1 - first[key] if key in first else (row + index) % 2
+            cell = [(f"xarray.xcol{index}.q{row}", level), (f"xarray.xcol{index}.qb{row}", 1 - level)]
+            presets += cell
+            if key in first:
+                written |= {probe for probe, _ in cell}
+    latch = []
+    for bit in range(BITS):
+        latch += [(f"xarray.xsa{bit}.hold", 1 - reads[0][2]), (f"xarray.xsa{bit}.hold_b", reads[0][2])]
+
+    lines = [
+        "girb array bench: the drawn array writes and reads back both values in its four corner cells",
+        "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "vwl_off wl_off_src 0 0",
+        f"rwl_off wl_off_src wl_off {SOURCE_OHM}",
+        "",
+        "* strobes and data through the source impedance",
+    ]
+    for name, changes in drives.items():
+        lines.append(f"v{name} {name}_src 0 {pwl(changes)}")
+        lines.append(f"r{name} {name}_src {name} {SOURCE_OHM}")
+    held = " ".join(f"wl{row}" if row in SLICE_ROWS else "wl_off" for row in range(ROWS))
+    selects = " ".join([f"rsel_b{m}" for m in range(MUX)] + [f"wsel{m}" for m in range(MUX)])
+    data_in = " ".join(f"din{bit}" for bit in range(BITS))
+    data_out = " ".join(f"dout{bit}" for bit in range(BITS))
+    lines += ["", f"xarray {held} pch_b {selects} {data_in} wen se le {data_out} vdd vdd 0 array", "", "* dout loads"]
+    for bit in range(BITS):
+        lines += [
+            f"cdout{bit} dout{bit} 0 {DOUT_LOAD_FF}f",
+            f"xnext{bit} dout{bit} 0 0 vdd vdd dout_next{bit} sky130_fd_sc_hd__inv_2",
+        ]
+    lines.append("")
+    for probe, level in presets + latch:
+        lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
+    lines += [
+        "",
+        ".csparam vdd_v={vdd}",
+        f".tran {STEP_NS * 1000:.0f}p {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
+        "",
+        ".control",
+        f"save {' '.join(f'v(dout{bit})' for bit in range(BITS))} v(rbl0) v(rblb0) v(se)",
+    ]
+    probes = [probe for probe, _ in presets + latch]
+    for index in range(0, len(probes), 8):
+        lines.append("save " + " ".join(f"v({probe})" for probe in probes[index:index + 8]))
+    # the corner columns are the first of bit 0 and the last of bit 3
+    strobes = [(f"dout{0 if position == 0 else BITS - 1}", edge, value) for edge, _, value, position in reads]
+    lines += ["run", ""]
+    lines += read_back_checks(presets, latch, written, stop_ns, strobes)
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches", type=Path)
@@ -454,6 +702,8 @@ def main():
     (args.out / "standby.sp").write_text(standby_deck())
     (args.out / "sense_read.sp").write_text(sense_read_deck())
     (args.out / "sense_offset.sp").write_text(sense_offset_deck())
+    (args.out / "slice.sp").write_text(slice_deck())
+    (args.out / "array.sp").write_text(array_deck())
 
 
 if __name__ == "__main__":

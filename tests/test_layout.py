@@ -1,0 +1,63 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from girb import layout
+from girb.drawing import LAYERS
+from girb.layout_column import CELL_HEIGHT, CELL_WIDTH
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def ports(cell):
+    text = (ROOT / "circuits" / f"{cell}.sp").read_text().replace("\n+", " ")
+    return re.search(rf"^\.subckt {cell} (.*)$", text, re.MULTILINE).group(1).split()
+
+
+def labels(drawing):
+    found = set()
+    for name, (number, datatype) in LAYERS.items():
+        if name.endswith("_label"):
+            for shape in drawing.cell.shapes(drawing.layout.layer(number, datatype)).each():
+                found.add(shape.text.string)
+    return found
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    cells = db.Layout()
+    cells.dbu = 0.001
+    return layout.draw_cells(cells)
+
+
+@pytest.mark.parametrize("cell", ["column", "write_driver", "sense_amp", "slice", "array"])
+def test_every_port_is_labelled_in_the_top_cell(drawn, cell):
+    assert set(ports(cell)) <= labels(drawn[cell][0])
+
+
+def test_slice_pins_are_the_schematic_ports(drawn):
+    assert set(drawn["slice"][1]) == set(ports("slice"))
+
+
+def test_column_rows_stack_at_the_cell_pitch(drawn):
+    size = drawn["column"][0].bbox()
+    assert size.width() >= CELL_WIDTH
+    assert size.height() > 16 * CELL_HEIGHT
+
+
+def test_cut_column_keeps_its_selects_off_the_edges(drawn):
+    _, pins = drawn["column_cut"]
+    for net in ("rsel_b", "wsel"):
+        _, x1, _, x2, _ = pins[net]
+        assert x1 > 0 and x2 < CELL_WIDTH
+    for net in ("pch_b", "wl0"):
+        _, x1, _, x2, _ = pins[net]
+        assert x1 == 0 and x2 == CELL_WIDTH
+
+
+def test_storage_nodes_are_named_in_every_row(drawn):
+    names = labels(drawn["column"][0])
+    for row in range(16):
+        assert {f"q{row}", f"qb{row}"} <= names

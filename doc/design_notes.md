@@ -26,6 +26,14 @@ Each failure met while designing Girb, with its cause and the fix. Figures name 
 
 **Access energy over the row.** The macro bench gave 4.13 pJ an access at tt against 4 pJ. Its idle cycles alone cost 1.94 pJ, because the bench inverts every input outside the 2 ns setup window, so each latched address bit toggles twice a cycle and every toggle reached the predecoded lines and the row gates. The predecoders now carry wl_en, so the predecoded lines stay low in the low phase, and the row gate is a NAND2. The wordline comes 90 ps later at tt (control bench). The result of this second attempt is recorded in runs/energy.md.
 
+**Address and data lines switched twice a cycle.** With transparent input latches, the latched lines followed the bench's inverted inputs twice in every low phase, and the access energy was 3.85 pJ against 4 pJ. we, addr and din now pass through a latch and a second stage that takes it while clk is high, so these lines change once, after the rising edge. cs stays a latch, because it gates the access at the edge itself.
+
+**Floating second stage.** With the second stage's keepers pulled up only through q or qb, one of its nodes floated while the first stage followed the pin in the low phase. Each keeper pull-up now has a pmos on clk beside it.
+
+**Flop outputs late for wl_en.** Halving the q-gated keeper pmos of the second stage (0.84 to 0.42 um) left its falling outputs 29 ps ahead of wl_en at tt, and input_hold failed. Those devices stay at 0.84 um. The least lead is 70 ps at ff_hot (control bench).
+
+**Energy margin lost in the extraction.** The flops brought the access energy to 3.54 pJ at tt on the schematic, and the extracted slices added 0.39 pJ in the access itself, which leaves 3.93 pJ and a margin of 1.7 %. The split by supply in runs/energy.md puts the flops and the pch_b, se and le drivers first.
+
 ## Column path
 
 **Offset search slow.** alterparam with reset read the whole netlist again at each bisection step, about 1.5 s a step. The search now alters the input sources, which keeps the parsed circuit and its mismatch draw.
@@ -36,4 +44,30 @@ Each failure met while designing Girb, with its cause and the fix. Figures name 
 
 **Time step too small.** ngspice stopped with a time step too small at clock edges, with one kit inverter driven by the clock pulse as well. Every bench now runs with the option minbreak=1e-14. gmin, rshunt and gear integration did not help.
 
-**Subcircuit expansion of the macro.** With the levels nested (macro, core, slice, column, bit cell, half cell), ngspice spent 157 s expanding the macro's subcircuits before simulating, against 4 s with the macro typed flat down to the leaves. circuits/girb.sp is now typed flat. column.sp and slice.sp keep the nested levels for the slice.
+**Probe names inside the extracted slice.** signoff maps a schematic probe name onto an extraction only where the bench instantiates the drawn cell itself, so the macro's presets of xdut.xcore.xslice0.xcol.q0 stopped the run with an .ic syntax error. The generated benches now name nodes inside a slice as its flat extraction does (xslice0.xcol_q0), and so does the read deck of the sense sample.
+
+**Subcircuit expansion of the macro.** With the levels nested (macro, core, slice, column, bit cell, half cell), ngspice spent 157 s expanding the macro's subcircuits before simulating, against 4 s with the macro typed flat down to the leaves. circuits/girb.sp was then typed flat down to the leaves. Since the slice is drawn, the macro instantiates four slices and twelve columns, each a flat extraction, so it nests two levels only.
+
+## Layout
+
+**Poly contact too close to p diffusion.** Poly contacts placed at licon.14's 0.19 um from p diffusion passed the KLayout deck and failed Magic, which also asks for the psdm enclosure of the diffusion (licon.9 plus psdm.5a, 0.235 um). The cross-coupling pads of the bit cell and the p-side gate pads of the periphery now sit 0.235 um or more from p diffusion.
+
+**Tapless bit cell.** A bit cell without taps failed Magic's nwell.4, LU.2 and LU.3, and a tap butted against the side of a diffusion failed nsd.5b, psd.5b and diff/tap.3. Each bit cell now has a substrate tap and a well tap on the edge it shares with its mirrored row, which widened the cell to 5.45 um (licon.14 between the far cross pad and the well tap).
+
+**Bit cell vss rails joined only through the substrate.** The two vss rails at the cell edges met only through the p substrate, which LVS does not take as a connection. The column joins them with a met1 strap over its substrate tap.
+
+**Well tap turned into a substrate tap.** A periphery psdm that overlapped the bit cell's well-tap nsdm made the well tap a p tap (psd.10b, licon.7). The periphery psdm now stops at the bit cell's implant edge.
+
+**Floating equaliser in the sense amplifier.** The precharge met1 joins started at the outer drains and missed the inner ones, so the equaliser floated and LVS failed. They now run from the inner drain to the line via.
+
+**Stray contact on hold_b.** An mcon on the hold_b lane at a pad row shorted hold_b to the set gate, which LVS reported. The lane now crosses the pad row without a contact.
+
+**Implant slivers.** Separate implant rectangles of dummy islands, neighbouring rows and abutted cells came closer than 0.38 um (nsdm.1, psdm.1). Each device row now has one implant over it and its dummies, and rail taps run their implant to both cell edges.
+
+**Unbalanced coupling into the sense lines.** se and pch_b came in from the left and crossed only rbl, so se coupled 0.47 fF into rbl and 0.01 fF into rblb. se now enters on both sides through a second met2 line and pch_b runs on past rblb, which matches the two within 0.02 fF. The extracted sense amplifier still has a systematic offset of 5.5 mV at tt and 14.5 mV at ff_hot (sense_offset deck without mismatch), from small imbalances of 0.1 fF on foot, sense and the drain junctions that do not cancel exactly.
+
+**Column selects shared by abutment.** The column's rsel_b and wsel run across its full width, as pch_b and the wordlines do, so that columns join them by abutment. In the array every mux position has its own rsel_b and wsel, so abutted columns would short them. The array uses a second column cell whose selects stop 0.2 um short of both edges and reach their own met3 buses on free met2 tracks. The slice keeps the first.
+
+**Control jog too close under the array's stacks.** The met2 jog to each sense amplifier's le stub ran 0.1 um past the stub's pad and left 0.05 um to the amplifier's own met2 line (m2.2, 4 errors in the KLayout deck and 16 in Magic). The jog now ends at the pad's edge.
+
+**Array bench at a 50 ps step.** The array bench took 10 min 41 s of CPU at tt with its time step held to 50 ps, as the slice bench has it. With the macro bench's 1 ns limit it takes 3 min 27 s and gives the same 8 bits.

@@ -1,12 +1,79 @@
 # Access energy attempts
 
 The access_energy row asks for 4 pJ or less an access at tt, from the macro supply, read and write averaged. Each
-attempt is one macro bench run at tt, made with `signoff sim signoff/girb.toml macro --corner tt -j 1`.
+attempt is one macro bench run at tt, 1.8 V, 27 C. The target of the design is 3.6 pJ, which leaves 10 % for
+the wiring of the extracted slice.
 
-| Attempt | Design | energy_pj | Idle cycle | Result |
+| Attempt | Design | energy_pj | Result | Command |
 |---|---|---|---|---|
-| 1 | predecoders NAND2 and inverter, row gate NAND3 on wl_en | 4.127 | 1.94 pJ | missed |
-| 2 | predecoders gated by wl_en (NAND3), row gate NAND2 | 3.846 | not split out | met |
+| 1 | predecoders NAND2 and inverter, row gate NAND3 on wl_en | 4.127 | missed | `signoff sim signoff/girb.toml macro --corner tt -j 1` |
+| 2 | predecoders gated by wl_en (NAND3), row gate NAND2 | 3.846 | met, 4 % margin | `signoff sim signoff/girb.toml macro --corner tt -j 1` |
+| 3 | as 2, with addr and din through flops (input latch and a second stage on clk), cs and we still latches | 3.775 | met, 6 % margin | `signoff sim signoff/girb.toml macro --corner tt --out build/h3/macro_tt_a3 -j 1` |
+| 4 | as 3, with we through a flop as well, static keepers in the second stage, a smaller first stage and no unused output on the cs latch | 3.542 | met, 11 % margin | `signoff sim signoff/girb.toml macro --corner tt --at temp=27 --out build/h3/macro_tt_a4 -j 1` |
 
 In attempt 1 a write cycle spent 0.89 pJ while its inputs settled before the edge, 1.08 pJ in the access, and
-2.12 pJ around the falling edge, where the bitlines are restored and the latches reopen on inverted inputs.
+2.12 pJ around the falling edge, where the bitlines are restored and the latches reopen on inverted inputs. Its
+idle cycle spent 1.94 pJ.
+
+The macro bench drives every pin to the inverse of its value at the edge and at the falling edge, and to the
+value 2 ns before the next edge. Up to attempt 2 the latched lines followed both changes, so the decoders and
+the write drivers switched twice in every low phase. From attempt 3 on, only the first stage of each flop
+follows the pin, and the decoder and data lines change once, after the rising edge. The first stage then
+dominates the low phase, so attempt 4 makes it minimum (pass gate nmos 0.42 um, pmos 0.84 um, input buffer
+pmos 0.42 um), which also unloads busy and open.
+
+The supply charge of the macro bench, split by window about each edge, shows where attempt 4 gained over
+attempt 3 (pJ a cycle, averaged over the 32 cycles of each kind, from the two runs above):
+
+| Window | Write, attempt 3 | Write, attempt 4 | Read, attempt 3 | Read, attempt 4 |
+|---|---|---|---|---|
+| 2.5 ns to 1 ns before the edge (inputs settle) | 0.389 | 0.289 | 0.396 | 0.292 |
+| edge to 1 ns after | 1.355 | 1.310 | 1.150 | 1.112 |
+| 1 ns to 3 ns after (sensing, dout) | 0.051 | 0.050 | 0.594 | 0.599 |
+| 10 ns to 12 ns after (falling edge, restore) | 1.808 | 1.731 | 1.730 | 1.655 |
+| whole cycle | 3.641 | 3.401 | 3.910 | 3.683 |
+
+Attempt 3 also ran at tt at -40 C and 85 C, because the read_access row sweeps temperature, and gave 3.643 pJ
+and 3.966 pJ there.
+
+The design of attempt 4 was then run once at each of the other four corners. The table lists those runs and its tt run.
+
+| Corner | bits_ok | access_ns | energy_pj | split_mv | wrong_cells | Command |
+|---|---|---|---|---|---|---|
+| tt | 128 | 2.096 | 3.542 | 928 | 0 | `signoff sim signoff/girb.toml macro --corner tt --at temp=27 --out build/h3/macro_tt_a4 -j 1` |
+| ss_cold | 128 | 2.954 | 2.748 | 638 | 0 | `signoff sim signoff/girb.toml macro --corner ss_cold --at temp=-40 --out build/h3/macro_ss_cold -j 1` |
+| ff_hot | 128 | 1.611 | 4.928 | 1215 | 0 | `signoff sim signoff/girb.toml macro --corner ff_hot --at temp=85 --out build/h3/macro_ff_hot -j 1` |
+| sf_hot | 128 | 2.726 | 2.829 | 811 | 0 | `signoff sim signoff/girb.toml macro --corner sf_hot --at temp=85 --out build/h3/macro_sf_hot -j 1` |
+| fs_hot | 128 | 2.627 | 3.089 | 954 | 0 | `signoff sim signoff/girb.toml macro --corner fs_hot --at temp=85 --out build/h3/macro_fs_hot -j 1` |
+
+Every run had no stray dout transition. The access_energy row holds at tt alone, so the 4.928 pJ at ff_hot is
+not judged against it. The `--at` in each command names the corner's own temperature, so that the bench runs
+once and not also at the two temperatures that the read_access row sweeps.
+
+## On the extracted slices
+
+With the column, the slice, the write driver and the sense amplifier drawn, the macro bench simulates their
+extractions in place of the schematic leaves and of the estimated wire loads. The design of attempt 4 then gives
+3.931 pJ at tt, 128 bits, 2.327 ns access and 764 mV split, so the row still holds, but with a margin of 1.7 %
+and not the 10 % aimed at. The run was `signoff sim signoff/girb.toml macro --corner tt --at temp=27 -j 1`, in a
+copy of the project with the drawn cells listed in signoff/girb.toml, and took 14 min 20 s of CPU. By window,
+the extraction adds 0.20 pJ in the first nanosecond of a write, 0.13 pJ in the next two, and 0.12 and 0.28 pJ in
+the same windows of a read, while the restore after the falling edge is unchanged.
+
+A copy of that run's deck, cut after the first read pass and with one supply for each block, splits the energy
+of a cycle as below (pJ a cycle, averaged over the 16 writes and the 16 reads of the first pass).
+
+| Block | Write | Read |
+|---|---|---|
+| control: eleven flops (we, addr, din) | 0.845 | 0.858 |
+| control: pch_b, wl_en, wen, se and le drivers and their gates | 0.697 | 0.920 |
+| control: latch enables busy and open | 0.200 | 0.197 |
+| control: clock buffer, timer chain, cs latch | 0.324 | 0.324 |
+| row decoder | 0.313 | 0.312 |
+| column decoder | 0.113 | 0.078 |
+| write drivers and sense amplifiers (slice vdd) | 0.446 | 0.767 |
+| columns (array vdd) | 0.763 | 0.659 |
+
+The flops cost most. Their first stages follow the pins, which the bench changes twice in every low phase, and
+their outputs drive the decoder and data lines once a cycle. The next step toward the 10 % is in the control,
+since the columns' full bitline swing within 0.4 ns of the wordline leaves little to gain in the array.
