@@ -47,6 +47,19 @@ def slice_():
     return "\n".join(lines) + "\n"
 
 
+def column_line(bit, position):
+    index = bit * MUX + position
+    return (
+        f"xcol{index} bl{index} blb{index} {wordlines()} pch_b rsel_b{position} wsel{position} "
+        f"rbl{bit} rblb{bit} wbl{bit} wblb{bit} vdd_array vss column"
+    )
+
+
+def row_cell_nodes(row, column_index):
+    """Storage nodes of a bit cell that bit_row_lines places as two half cells."""
+    return f"q_r{row}_c{column_index}", f"qb_r{row}_c{column_index}"
+
+
 def array():
     rsel = " ".join(f"rsel_b{m}" for m in range(MUX))
     wsel = " ".join(f"wsel{m}" for m in range(MUX))
@@ -58,12 +71,7 @@ def array():
             f"xwd{bit} din{bit} wen wbl{bit} wblb{bit} vdd vss write_driver",
             f"xsa{bit} rbl{bit} rblb{bit} pch_b se le dout{bit} vdd vss sense_amp",
         ]
-        for position in range(MUX):
-            index = bit * MUX + position
-            lines.append(
-                f"xcol{index} bl{index} blb{index} {wordlines()} pch_b rsel_b{position} wsel{position} "
-                f"rbl{bit} rblb{bit} wbl{bit} wblb{bit} vdd_array vss column"
-            )
+        lines += [column_line(bit, position) for position in range(MUX)]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -110,12 +118,7 @@ def bit_lines(bit):
     # the slice holds its own leg's run of these lines
     for line in ("rbl", "rblb", "wbl", "wblb"):
         lines.append(f"c{line}{bit} {line}{bit} vss {(MUX - 1) * LEG_LINE_FF:g}f")
-    for position in range(1, MUX):
-        column = bit * MUX + position
-        lines.append(
-            f"xcol{column} bl{column} blb{column} {wordlines()} pch_b rsel_b{position} wsel{position} "
-            f"rbl{bit} rblb{bit} wbl{bit} wblb{bit} vdd_array vss column"
-        )
+    lines += [column_line(bit, position) for position in range(1, MUX)]
     return lines
 
 
@@ -130,7 +133,7 @@ def bit_row_lines(bit, row):
         lines.append(f"c{line}{bit} {line}{bit} vss {MUX * LEG_LINE_FF:g}f")
     for position in range(MUX):
         column = bit * MUX + position
-        q, qb = f"q_r{row}_c{column}", f"qb_r{row}_c{column}"
+        q, qb = row_cell_nodes(row, column)
         bitline_ff = ROWS * BITLINE_CELL_FF + BITLINE_PERIPHERY_FF
         lines += [
             f"xpre{column} bl{column} blb{column} pch_b vdd_array precharge",

@@ -4,7 +4,8 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from girb.netlist import BITS, MUX, ROWS, bit_lines, bit_row_lines, cell_nodes, hold_nodes, periphery_lines, ports
+from girb.netlist import (BITS, MUX, ROWS, bit_lines, bit_row_lines, cell_nodes, hold_nodes, periphery_lines, ports,
+                          row_cell_nodes)
 
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 5.0
@@ -126,11 +127,7 @@ def pwl(changes, high="{vdd}"):
 
 
 def clock_levels(count):
-    changes = [(0.0, 0)]
-    for index in range(count):
-        changes.append((edge_ns(index), 1))
-        changes.append((edge_ns(index) + PERIOD_NS / 2, 0))
-    return changes
+    return strobe([(edge_ns(index), edge_ns(index) + PERIOD_NS / 2) for index in range(count)])
 
 
 def storage_nodes(prefix="xdut.xcore."):
@@ -307,58 +304,15 @@ def sense_read_deck():
     """Split at the sense lines of bit 0 at the se edge of a real read, with its common mode."""
     read = Cycle("read", SENSE_ROW, 0b1111)
     sequence = [read]
-    read_columns = {bit * MUX + read.position for bit in range(BITS)}
-    presets = []
-    for column in range(ROWS):
-        for row in range(ROWS) if column < MUX else [SENSE_ROW]:
-            level = int(row == SENSE_ROW and column in read_columns)
-            q, qb = cell_nodes(row, column) if column < MUX else (f"q_r{row}_c{column}", f"qb_r{row}_c{column}")
-            presets += [(f"xdut.{q}", level), (f"xdut.{qb}", 1 - level)]
-    presets += periphery_nodes(sequence, dout=0, prefix="xdut.", sliced=[0])
+    presets = read_presets(read) + periphery_nodes(sequence, dout=0, prefix="xdut.", sliced=[0])
     probes = ["xdut.se", "xdut.rbl0", "xdut.rblb0"] + [f"dout{bit}" for bit in range(BITS)]
     probes += [probe for probe, _ in presets]
 
-    lines = [
-        "girb sense read: split at the sense lines at the se edge",
-        "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
-        "",
-        "* control, row driver and bit 0 as in the macro; the other bits keep their periphery,",
-        "* columns and the cells of the read row as leaves, which load the wordline and the selects",
-        f".subckt sense_read {ports()} vdd_array vdd vss",
-        *periphery_lines(),
-        *bit_lines(0),
-    ]
-    for bit in range(1, BITS):
-        lines += bit_row_lines(bit, SENSE_ROW)
-    lines += [
-        ".ends",
-        "",
-        "vsupply vdd 0 {vdd}",
-        *input_lines(sequence),
-        f"xdut {ports()} vdd vdd 0 sense_read",
-    ]
-    lines += output_loads()
-    lines.append("")
-    for probe, level in presets:
-        lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
-    lines += [
-        "",
-        ".csparam vdd_v={vdd}",
-        ".csparam half={vdd/2}",
-        "",
-        ".control",
-    ]
+    lines = ["girb sense read: split at the sense lines at the se edge", *read_circuit("sense_read", sequence, presets)]
     for index in range(0, len(probes), 8):
         lines.append("save " + " ".join(f"v({probe})" for probe in probes[index:index + 8]))
-    lines += [
-        f"tran {STEP_NS * 1000:.0f}p {SENSE_STOP_NS:g}n 0 {MAX_STEP_NS:g}n",
-        "let bad_presets = 0",
-    ]
-    for probe, _ in presets:
-        lines += [
-            f"meas tran level find v({probe}) at={PRESET_CHECK_NS:g}n",
-            "let bad_presets = bad_presets + (abs(level) gt 0.1) * (abs(level - vdd_v) gt 0.1)",
-        ]
+    lines += [f"tran {STEP_NS * 1000:.0f}p {SENSE_STOP_NS:g}n 0 {MAX_STEP_NS:g}n"]
+    lines += preset_check(presets, PRESET_CHECK_NS)
     lines += [
         "meas tran rbl_se find v(xdut.rbl0) when v(xdut.se)=half rise=1",
         "meas tran rblb_se find v(xdut.rblb0) when v(xdut.se)=half rise=1",
@@ -383,22 +337,8 @@ def sense_read_deck():
     return "\n".join(lines) + "\n"
 
 
-def sense_offset_deck():
-    """Input offset of a sense amplifier at the common mode given by .param common_mv, found by
-    bisection of the input difference."""
-    lines = [
-        "girb sense offset: bisection of the input difference of one sense amplifier",
-        "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
-        "",
-        "vsupply vdd 0 {vdd}",
-        "xoffset rbl rblb pch_b se le dout vdd 0 sense_amp",
-        f"cdout dout 0 {DOUT_LOAD_FF}f",
-        "xload dout 0 0 vdd vdd dout_next sky130_fd_sc_hd__inv_2",
-        "vtest rbl_src 0 {common_mv/1000}",
-        "vtest_b rblb_src 0 {common_mv/1000}",
-        f"rtest rbl_src rbl {SOURCE_OHM}",
-        f"rtest_b rblb_src rblb {SOURCE_OHM}",
-        "",
+def offset_strobes():
+    return [
         "* precharge off, se and le with the read's edges, compressed to keep each step short",
         f"vpch pch_src 0 pwl(0 0 {0.3 - EDGE_NS / 2:.4f}n 0 {0.3 + EDGE_NS / 2:.4f}n {{vdd}})",
         f"vse se_src 0 pwl(0 0 {0.6 - EDGE_NS / 2:.4f}n 0 {0.6 + EDGE_NS / 2:.4f}n {{vdd}})",
@@ -407,23 +347,16 @@ def sense_offset_deck():
         f"rse se_src se {SOURCE_OHM}",
         f"rle le_src le {SOURCE_OHM}",
         ".ic v(xoffset.hold)=0 v(xoffset.hold_b)={vdd}",
-        "",
-        ".csparam vdd_v={vdd}",
-        ".csparam common_v={common_mv/1000}",
-        "",
-        ".control",
-        "save v(xoffset.sense) v(xoffset.sense_b) v(xoffset.hold) v(xoffset.hold_b)",
-        "setplot const",
-        "let bad_presets = 0",
-        f"let low = -{SEARCH_SPAN_MV / 1000:g}",
-        f"let high = {SEARCH_SPAN_MV / 1000:g}",
-        "let step = 0",
-        f"while step lt {SEARCH_STEPS}",
+    ]
+
+
+def bisection(steps, alters):
+    """A while loop that halves the input difference `middle` of the offset sense amplifier on each
+    decision, with the given lines setting its inputs."""
+    return [
+        f"while step lt {steps}",
         "  let middle = (low + high)/2",
-        "  let level = common_v + middle/2",
-        "  let level_b = common_v - middle/2",
-        "  alter vtest dc = $&level",
-        "  alter vtest_b dc = $&level_b",
+        *alters,
         "  tran 5p 1.5n 0 50p",
         "  meas tran hold_start find v(xoffset.hold) at=0.2n",
         "  meas tran hold_b_start find v(xoffset.hold_b) at=0.2n",
@@ -442,6 +375,43 @@ def sense_offset_deck():
         "  end",
         "  let step = step + 1",
         "end",
+    ]
+
+
+def sense_offset_deck():
+    """Input offset of a sense amplifier at the common mode given by .param common_mv, found by
+    bisection of the input difference."""
+    lines = [
+        "girb sense offset: bisection of the input difference of one sense amplifier",
+        "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "xoffset rbl rblb pch_b se le dout vdd 0 sense_amp",
+        f"cdout dout 0 {DOUT_LOAD_FF}f",
+        "xload dout 0 0 vdd vdd dout_next sky130_fd_sc_hd__inv_2",
+        "vtest rbl_src 0 {common_mv/1000}",
+        "vtest_b rblb_src 0 {common_mv/1000}",
+        f"rtest rbl_src rbl {SOURCE_OHM}",
+        f"rtest_b rblb_src rblb {SOURCE_OHM}",
+        "",
+        *offset_strobes(),
+        "",
+        ".csparam vdd_v={vdd}",
+        ".csparam common_v={common_mv/1000}",
+        "",
+        ".control",
+        "save v(xoffset.sense) v(xoffset.sense_b) v(xoffset.hold) v(xoffset.hold_b)",
+        "setplot const",
+        "let bad_presets = 0",
+        f"let low = -{SEARCH_SPAN_MV / 1000:g}",
+        f"let high = {SEARCH_SPAN_MV / 1000:g}",
+        "let step = 0",
+        *bisection(SEARCH_STEPS, [
+            "  let level = common_v + middle/2",
+            "  let level_b = common_v - middle/2",
+            "  alter vtest dc = $&level",
+            "  alter vtest_b dc = $&level_b",
+        ]),
         "let offset_mv = (low + high)*500",
         'echo "bad_presets = $&bad_presets"',
         'echo "offset_mv = $&offset_mv"',
@@ -694,6 +664,330 @@ def array_deck():
     return "\n".join(lines) + "\n"
 
 
+MODEL_MAX_STEP_NS = 0.05
+MODEL_SEARCH_STEPS = 24
+DROOP_START_NS = 0.5
+DROOP_WINDOW_NS = (2.0, 22.0)
+SENSE_SE_NS = 0.6
+SENSE_AMP_STOP_NS = 4.0
+
+
+def read_circuit(name, sequence, presets):
+    """Deck text from the generator line to .control of a read of bit 0 with the control and a row driver."""
+    lines = [
+        "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
+        "",
+        "* control, row driver and bit 0 as in the macro; the other bits keep their periphery,",
+        "* columns and the cells of the read row as leaves, which load the wordline and the selects",
+        f".subckt {name} {ports()} vdd_array vdd vss",
+        *periphery_lines(),
+        *bit_lines(0),
+    ]
+    for bit in range(1, BITS):
+        lines += bit_row_lines(bit, SENSE_ROW)
+    lines += [
+        ".ends",
+        "",
+        "vsupply vdd 0 {vdd}",
+        *input_lines(sequence),
+        f"xdut {ports()} vdd vdd 0 {name}",
+    ]
+    lines += output_loads()
+    lines.append("")
+    for probe, level in presets:
+        lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
+    lines += [
+        "",
+        ".csparam vdd_v={vdd}",
+        ".csparam half={vdd/2}",
+        "",
+        ".control",
+    ]
+    return lines
+
+
+def read_presets(read):
+    """Cells of bit 0 and of the read row, for a read of 1 in the sense row: every other cell holds 0."""
+    read_columns = {bit * MUX + read.position for bit in range(BITS)}
+    presets = []
+    for column in range(ROWS):
+        for row in range(ROWS) if column < MUX else [SENSE_ROW]:
+            level = int(row == SENSE_ROW and column in read_columns)
+            q, qb = cell_nodes(row, column) if column < MUX else row_cell_nodes(row, column)
+            presets += [(f"xdut.{q}", level), (f"xdut.{qb}", 1 - level)]
+    return presets
+
+
+def preset_check(presets, at_ns):
+    lines = ["let bad_presets = 0"]
+    for probe, _ in presets:
+        lines += [
+            f"meas tran level find v({probe}) at={at_ns:g}n",
+            "let bad_presets = bad_presets + (abs(level) gt 0.1) * (abs(level - vdd_v) gt 0.1)",
+        ]
+    return lines
+
+
+def model_read_deck():
+    """The sense bench's read, with the clock, the wordline, se, le, the sense lines and dout of bit 0
+    written out as waveforms."""
+    read = Cycle("read", SENSE_ROW, 0b1111)
+    sequence = [read]
+    presets = read_presets(read) + periphery_nodes(sequence, dout=0, prefix="xdut.", sliced=[0])
+    waves = ["clk", f"xdut.wl{SENSE_ROW}", "xdut.se", "xdut.le", "xdut.rbl0", "xdut.rblb0", "dout0"]
+    probes = waves + [f"dout{bit}" for bit in range(1, BITS)] + [probe for probe, _ in presets]
+
+    lines = ["girb model read: wordline, sense enable, sense lines and dout of one read",
+             *read_circuit("model_read", sequence, presets)]
+    for index in range(0, len(probes), 8):
+        lines.append("save " + " ".join(f"v({probe})" for probe in probes[index:index + 8]))
+    lines += [f"tran {STEP_NS * 1000:.0f}p {SENSE_STOP_NS:g}n 0 {MODEL_MAX_STEP_NS * 1000:.0f}p"]
+    lines += preset_check(presets, PRESET_CHECK_NS)
+    lines.append("let read_ok = 1")
+    for bit in range(BITS):
+        expected = (read.data >> bit) & 1
+        lines += [
+            f"meas tran level find v(dout{bit}) at={SENSE_STOP_NS - 0.1:g}n",
+            f"let read_ok = read_ok * ((level gt half) eq {expected})",
+        ]
+    lines += [
+        "set wr_singlescale",
+        f"wrdata model_read.txt {' '.join(f'v({probe})' for probe in waves)}",
+        'echo "bad_presets = $&bad_presets"',
+        'echo "read_ok = $&read_ok"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def model_droop_deck():
+    """Bit 0's sense lines left floating high with the read column's leg on and every wordline low. The
+    read column's other cells hold q at .param unselected_q (0 for the opposite of the read cell), so
+    that two runs tell their leakage from that of the rest of the line."""
+    read = Cycle("read", SENSE_ROW, 0b1111)
+    presets = [(probe, level) for probe, level in read_presets(read)
+               if probe.startswith(("xdut.xslice0.", "xdut.xcol1.", "xdut.xcol2.", "xdut.xcol3."))]
+    presets += [("xdut.xslice0.xsa_hold", 0), ("xdut.xslice0.xsa_hold_b", 1)]
+    unselected = {}
+    for row in range(ROWS):
+        if row != SENSE_ROW:
+            q, qb = cell_nodes(row, read.position)
+            unselected[f"xdut.{q}"], unselected[f"xdut.{qb}"] = "{vdd*unselected_q}", "{vdd*(1-unselected_q)}"
+    rsel = " ".join(f"rsel_b{m}" for m in range(MUX))
+    wsel = " ".join(f"wsel{m}" for m in range(MUX))
+    start = DROOP_START_NS - EDGE_NS / 2
+    held = {
+        "pch_b": f"pwl(0 0 {start:.4f}n 0 {start + EDGE_NS:.4f}n {{vdd}})",
+        "wen": "0", "se": "0", "le": "0", "d0": "0", "wl_off": "0",
+    }
+    for position in range(MUX):
+        held[f"rsel_b{position}"] = (f"pwl(0 {{vdd}} {start:.4f}n {{vdd}} {start + EDGE_NS:.4f}n 0)"
+                                     if position == read.position else "{vdd}")
+        held[f"wsel{position}"] = "0"
+    first, last = DROOP_WINDOW_NS
+
+    lines = [
+        "girb model droop: leakage of the unselected cells of the read column onto the high sense line",
+        "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
+        "",
+        f".subckt model_droop {' '.join(f'wl{row}' for row in range(ROWS))} pch_b {rsel} {wsel} d0 wen se le "
+        "dout0 rbl0 rblb0 vdd_array vdd vss",
+        *bit_lines(0),
+        ".ends",
+        "",
+        "vsupply vdd 0 {vdd}",
+        "* strobes and held inputs through the source impedance",
+    ]
+    for name, value in held.items():
+        lines.append(f"v{name} {name}_src 0 {value}")
+        lines.append(f"r{name} {name}_src {name} {SOURCE_OHM}")
+    lines += [
+        "",
+        f"xdut {' '.join(['wl_off'] * ROWS)} pch_b {rsel} {wsel} d0 wen se le dout0 rbl0 rblb0 vdd vdd 0 model_droop",
+        f"cload0 dout0 0 {DOUT_LOAD_FF}f",
+        "xload0 dout0 0 0 vdd vdd dout0_next sky130_fd_sc_hd__inv_2",
+        "",
+    ]
+    for probe, level in presets:
+        lines.append(f".ic v({probe})={unselected.get(probe, '{vdd}' if level else '0')}")
+    lines += [
+        "",
+        ".csparam vdd_v={vdd}",
+        "",
+        ".control",
+        "save v(rbl0) v(rblb0)",
+    ]
+    for index in range(0, len(presets), 8):
+        lines.append("save " + " ".join(f"v({probe})" for probe, _ in presets[index:index + 8]))
+    lines += [f"tran {STEP_NS * 1000:.0f}p {last:g}n 0 {MODEL_MAX_STEP_NS * 1000:.0f}p"]
+    lines += preset_check(presets, DROOP_START_NS / 2)
+    lines += [
+        f"meas tran high_first find v(rbl0) at={first:g}n",
+        f"meas tran high_last find v(rbl0) at={last:g}n",
+        f"let droop_mv_per_ns = (high_first - high_last) * 1000 / {last - first:g}",
+        'echo "bad_presets = $&bad_presets"',
+        "let high_mv = high_first * 1000",
+        'echo "high_mv = $&high_mv"',
+        'echo "droop_mv_per_ns = $&droop_mv_per_ns"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def sense_amp_lines(instance):
+    """One sense amplifier with its dout load, for the decks that drive it directly."""
+    return [
+        "vsupply vdd 0 {vdd}",
+        f"x{instance} rbl rblb pch_b se le dout vdd 0 sense_amp",
+        f"cdout dout 0 {DOUT_LOAD_FF}f",
+        "xload dout 0 0 vdd vdd dout_next sky130_fd_sc_hd__inv_2",
+    ]
+
+
+def model_offset_deck():
+    """Input offset of a sense amplifier at the common mode given by .param common_mv, found by
+    bisection of the input difference to about 0.03 uV, so that two seeds do not tie by rounding."""
+    lines = [
+        "girb model offset: fine bisection of the input difference of one sense amplifier",
+        "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
+        "",
+        *sense_amp_lines("offset"),
+        "* the search alters only the two half differences, because $& passes six digits, which on the",
+        "* whole input level would round it to 10 uV",
+        "vcommon common 0 {common_mv/1000}",
+        "vtest rbl_src common 0",
+        "vtest_b common rblb_src 0",
+        f"rtest rbl_src rbl {SOURCE_OHM}",
+        f"rtest_b rblb_src rblb {SOURCE_OHM}",
+        "",
+        *offset_strobes(),
+        "",
+        ".csparam vdd_v={vdd}",
+        "",
+        ".control",
+        "save v(xoffset.sense) v(xoffset.sense_b) v(xoffset.hold) v(xoffset.hold_b)",
+        "setplot const",
+        "let bad_presets = 0",
+        f"let low = -{SEARCH_SPAN_MV / 1000:g}",
+        f"let high = {SEARCH_SPAN_MV / 1000:g}",
+        "let step = 0",
+        *bisection(MODEL_SEARCH_STEPS, [
+            "  let half_difference = middle/2",
+            "  alter vtest dc = $&half_difference",
+            "  alter vtest_b dc = $&half_difference",
+        ]),
+        "let offset_uv = (low + high)*500000",
+        'echo "bad_presets = $&bad_presets"',
+        "* echo keeps six digits, too few to tell seeds apart",
+        "set numdgt=12",
+        "print offset_uv",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def model_sense_deck():
+    """Decision and dout times of a sense amplifier whose rbl is held at .param high_mv and rblb
+    split_mv below it, with se's edge (se_edge_ns) and its lead on le (le_delay_ns) from the read."""
+    def rise(at, edge):
+        return f"pwl(0 0 {{({at} - {edge}/2)*1e-9}} 0 {{({at} + {edge}/2)*1e-9}} {{vdd}})"
+
+    lines = [
+        "girb model sense: decision time of one sense amplifier at a known split",
+        "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
+        "",
+        *sense_amp_lines("sense"),
+        "vtest rbl_src 0 {high_mv/1000}",
+        "vtest_b rblb_src 0 {(high_mv - split_mv)/1000}",
+        f"rtest rbl_src rbl {SOURCE_OHM}",
+        f"rtest_b rblb_src rblb {SOURCE_OHM}",
+        "",
+        f"vpch pch_src 0 pwl(0 0 {0.3 - EDGE_NS / 2:.4f}n 0 {0.3 + EDGE_NS / 2:.4f}n {{vdd}})",
+        f"vse se_src 0 {rise(SENSE_SE_NS, 'se_edge_ns')}",
+        f"vle le_src 0 {rise(f'{SENSE_SE_NS} + le_delay_ns', 'se_edge_ns')}",
+        f"rpch pch_src pch_b {SOURCE_OHM}",
+        f"rse se_src se {SOURCE_OHM}",
+        f"rle le_src le {SOURCE_OHM}",
+        ".ic v(xsense.hold)=0 v(xsense.hold_b)={vdd}",
+        "",
+        ".csparam vdd_v={vdd}",
+        ".csparam half={vdd/2}",
+        "",
+        ".control",
+        "save v(se) v(dout) v(xsense.one) v(xsense.zero) v(xsense.hold) v(xsense.hold_b)",
+        f"tran 5p {SENSE_AMP_STOP_NS:g}n 0 20p",
+        f"meas tran hold_start find v(xsense.hold) at={SENSE_SE_NS / 2:g}n",
+        f"meas tran hold_b_start find v(xsense.hold_b) at={SENSE_SE_NS / 2:g}n",
+        "let bad_presets = (abs(hold_start) gt 0.1) + (abs(hold_b_start - vdd_v) gt 0.1)",
+        f"meas tran one_peak max v(xsense.one) from={SENSE_SE_NS / 2:g}n",
+        f"meas tran zero_peak max v(xsense.zero) from={SENSE_SE_NS / 2:g}n",
+        f"meas tran dout_end find v(dout) at={SENSE_AMP_STOP_NS - 0.05:g}n",
+        "let resolved = (one_peak gt half) * (zero_peak lt half) * (dout_end gt half)",
+        'echo "bad_presets = $&bad_presets"',
+        'echo "resolved = $&resolved"',
+        "if resolved",
+        "  meas tran se_at when v(se)=half rise=1",
+        "  meas tran one_at when v(xsense.one)=half rise=1",
+        "  meas tran dout_at when v(dout)=half rise=1",
+        "  let t_sense_ns = (one_at - se_at) * 1e9",
+        "  let t_out_ns = (dout_at - one_at) * 1e9",
+        '  echo "t_sense_ns = $&t_sense_ns"',
+        '  echo "t_out_ns = $&t_out_ns"',
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def model_noise_deck():
+    """Input-referred noise of a sense amplifier in the first moment of a decision: se high, both inputs at
+    .param common_mv and the sense nodes still at vdd, integrated from f_low to f_high."""
+    lines = [
+        "girb model noise: input-referred noise of one sense amplifier as it starts to decide",
+        "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
+        "",
+        *sense_amp_lines("noise"),
+        "vtest rbl_src 0 dc {common_mv/1000} ac 1",
+        "vtest_b rblb_src 0 dc {common_mv/1000}",
+        f"rtest rbl_src rbl {SOURCE_OHM}",
+        f"rtest_b rblb_src rblb {SOURCE_OHM}",
+        "vpch pch_src 0 {vdd}",
+        "vse se_src 0 {vdd}",
+        "vle le_src 0 0",
+        f"rpch pch_src pch_b {SOURCE_OHM}",
+        f"rse se_src se {SOURCE_OHM}",
+        f"rle le_src le {SOURCE_OHM}",
+        "",
+        "* the sense nodes are held at vdd by noiseless fixture resistors, so that the input pair's",
+        "* differential current is read out while it is still in saturation; at the latch's own balanced",
+        "* point the pair is in triode and its noise referred to the input is many times too high",
+        "rhold xnoise.sense vdd 100 noisy=0",
+        "rhold_b xnoise.sense_b vdd 100 noisy=0",
+        "",
+        ".csparam vdd_v={vdd}",
+        ".csparam f_low={f_low}",
+        ".csparam f_high={f_high}",
+        "",
+        ".control",
+        "op",
+        "let balance_mv = (v(xnoise.sense) - v(xnoise.sense_b)) * 1000",
+        "let sense_drop_mv = (vdd_v - v(xnoise.sense)) * 1000",
+        'echo "balance_mv = $&balance_mv"',
+        'echo "sense_drop_mv = $&sense_drop_mv"',
+        "noise v(xnoise.sense, xnoise.sense_b) vtest dec 20 $&f_low $&f_high",
+        "setplot noise2",
+        "let noise_uv = inoise_total * 1e6",
+        'echo "noise_uv = $&noise_uv"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="benches", type=Path)
@@ -704,6 +998,11 @@ def main():
     (args.out / "sense_offset.sp").write_text(sense_offset_deck())
     (args.out / "slice.sp").write_text(slice_deck())
     (args.out / "array.sp").write_text(array_deck())
+    (args.out / "model_read.sp").write_text(model_read_deck())
+    (args.out / "model_droop.sp").write_text(model_droop_deck())
+    (args.out / "model_offset.sp").write_text(model_offset_deck())
+    (args.out / "model_sense.sp").write_text(model_sense_deck())
+    (args.out / "model_noise.sp").write_text(model_noise_deck())
 
 
 if __name__ == "__main__":
