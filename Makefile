@@ -5,7 +5,7 @@ PATTERN ?= checker
 JOBS ?= 5
 CORNERS := tt ss_cold ff_hot sf_hot fs_hot
 
-.PHONY: all netlists gds layout sizing macro test check signoff clean
+.PHONY: all netlists gds layout sizing macro model bist flow datasheet butterfly test check signoff clean
 
 all: netlists gds
 
@@ -30,6 +30,29 @@ macro: netlists
 	mkdir -p runs
 	$(SIGNOFF) sim $(CONFIG) macro -j $(JOBS) --out build/macro > runs/macro.log 2>&1; status=$$?; \
 	cp build/macro/spec/table.md runs/macro_table.md 2>/dev/null; cat runs/macro.log; exit $$status
+
+# the read-error model at every corner, recorded under runs/ and plotted into doc/plots
+model: netlists
+	mkdir -p runs
+	$(SIGNOFF) sim $(CONFIG) model --corner $$(echo $(CORNERS) | tr ' ' ,) -j $(JOBS) --out build/model > runs/model.log 2>&1; status=$$?; \
+	$(PYTHON) -m girb.model --plot build/model || status=1; cat runs/model.log; exit $$status
+
+bist:
+	$(PYTHON) -m girb.bist sim --out build/bist
+
+# the stock OpenROAD flow on the engine alone, and the picture of its routed layout
+flow:
+	$(PYTHON) -m girb.bist flow --out build/flow --plot doc/plots/bist_layout.png
+
+# reads the last signoff run of every configuration, runs/model.md, runs/sizing.csv and build/gds
+datasheet:
+	$(PYTHON) -m girb.datasheet
+
+# butterfly curves at the worst corners of the read margin (sf_hot) and of the write margin (fs_hot)
+butterfly:
+	$(SIGNOFF) sim $(CONFIG) snm --corner sf_hot --samples 0 -j 1 --out build/butterfly/sf_hot
+	$(SIGNOFF) sim $(CONFIG) snm --corner fs_hot --samples 0 -j 1 --out build/butterfly/fs_hot
+	$(PYTHON) -m girb.plots --read build/butterfly/sf_hot/spec/snm/sf_hot --write build/butterfly/fs_hot/spec/snm/fs_hot
 
 test:
 	$(PYTHON) -m pytest -q tests
