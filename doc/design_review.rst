@@ -165,3 +165,45 @@ slice layout. Its findings, and two of the layout plan's, are below.
      - make gds only draws, and make layout is make gds followed by the signoff run. The layout fault is
        built with make gds.
      - the fault write_pulldown_narrow in signoff/slice.toml, caught by lvs
+
+Review of the model and self-test plans
+---------------------------------------
+
+The plan for the read-error model and the March C- engine was reviewed before either was written. Three of
+its findings concern them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - If the model's block benches drive sense enable from the bench, a fault in the se delay chain changes
+       none of the model's inputs. The model and the transistor read then move together, model_access still
+       passes, and a planted fault in the chain is caught by nothing.
+     - blocks CI
+     - The model takes the wordline and se times and the split at the sense lines from a read of the
+       extracted slice with the control and a row driver around it, and composes the access as
+       t_se + t_sense(split(t_se)) + t_out. An own row at tt holds its read margin at se.
+     - own row model_read_margin, which catches the planted fault se_at_chain_input
+   * - 2
+     - A command bench without samples gets the kit's models with mismatch switched off, so every offset
+       sample of the model gives the same offset, the sigma is zero and the failure probability is zero or
+       undefined.
+     - loses model_access
+     - The model's offset decks run on a copy of the header with the kit's mismatch switched on and a fixed
+       seed each. The model stops with an error if two seeds give the same offset.
+     - tests/test_model.py (two seeds, two offsets) and the model bench at tt
+   * - 3
+     - With its down elements counting up, March C- still finds stuck-at, transition and inversion coupling
+       faults and a dropped address bit. It misses only the idempotent coupling faults that need a
+       descending element, so a bench with one coupling fault of unstated kind can pass the slip.
+     - blocks CI
+     - The bench injects idempotent coupling faults for both aggressor transitions and both forced values,
+       with the aggressor above and below the victim, and checks the element and address of each first
+       detection against a reference of the algorithm.
+     - bist_bench, which catches the planted fault march_down_counts_up

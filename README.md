@@ -75,8 +75,12 @@ specification asks.
 | Energy per access (access_energy) | at most 4 pJ | 3.93 pJ | tt | extracted slices and columns | met, 1.7 % margin |
 | Drawn slice alone (slice_read_write) | at least 4 bits | 4 | every corner | extracted slice and columns | met |
 | Drawn 16 by 16 array (array_read_write) | at least 8 bits | 8 | every corner | extracted array | met |
-| Model access time against the slice (model_access) | at most 15 % | | | | not built |
-| March C- engine rows (bist_*) | | | | | not built |
+| Model access time against the slice (model_access) | at most 15 % | 0.18 % | tt | model against an extracted read | met |
+| Own row: model read margin at se (model_read_margin) | at least 6 sigma | 27.5 sigma | tt | model | met |
+| March C- bench, failed checks (bist_bench) | 0 | 0 of 37 cases | | logic (Icarus) | met |
+| March C- reset test, unknown outputs (bist_reset) | 0 | 0 | | logic (Icarus) | met |
+| March C- engine routed, violations (bist_route) | 0 | 0 | | stock OpenROAD flow, sky130hd | met |
+| March C- slack with 5 % derate, slow and fast (bist_slack_slow, bist_slack_fast) | at least 0 ns | 0.81 and 0.26 ns | | routed engine | met |
 | Stretch: read SNM, mean minus 3 sigma at sf_hot and fs_hot | at least 30 mV | 134 mV | sf_hot | schematic bit cell | met |
 | Stretch: array standby (standby_low) | at most 300 nA | 107 nA | ff_hot | extracted slices and columns | met |
 
@@ -101,6 +105,81 @@ sense benches were also run at the crossings outside the five corners (runs/cros
 
 signoff/pending lists what is still open, and CI prints it.
 
+## Read-error model
+
+girb/model.py predicts one read from block simulations at the corner that signoff gives it, and is the command
+bench `model` of signoff/girb.toml. A read of the extracted slice with the control, the column decoder and one row
+driver around it gives the wordline and se times from clk and the split at the sense-amplifier inputs against
+time, so a change in the control reaches the model. The extracted sense amplifier, driven with known splits,
+gives t_sense(split) and t_out, and a .noise run of it gives the input-referred noise. Two runs of the extracted
+slice and columns with floating sense lines, the read column's other fifteen cells holding the opposite and then
+the same value as the read cell, give the leakage droop of the line that should stay high.
+
+| Quantity | Equation |
+|---|---|
+| Access | t_access = t_se + t_sense(split(t_se)) + t_out |
+| Margin | m = (split(t_se) - droop(t_se)) / sqrt(sigma_offset^2 + sigma_noise^2) |
+| Read-failure probability | P = Q(m), the Gaussian upper tail |
+
+A command bench without samples gets the kit's models with mismatch switched off. The model therefore writes a
+copy of $SIGNOFF_HEADER for each offset sample with `.param MC_MM_SWITCH=1` and `.option seed=N`, for the fixed
+seeds 1001 to 1100, and searches the offset of the extracted sense amplifier by bisection. It stops with an error
+if two seeds give the same offset, and tests/test_model.py checks that two seeds give two offsets. The noise is an
+estimate, because ngspice has no periodic noise analysis: the .noise run holds the sense nodes at vdd with se
+high, the state at the start of a decision, and integrates from 1/period to 1/(2 t_sense). Its deck runs without
+the KLU solver, which breaks .noise.
+
+The model also simulates one read of the extracted slice on transistors (clk to dout0 at 50 %) and prints its
+error against it for model_access. Its own row model_read_margin holds m at 6 or more at tt, one failure in 1e9
+reads, and catches the planted fault se_at_chain_input (se taken from the input of its delay chain), under which
+the split at se is 1.4 mV. `make model` runs it at every corner into runs/model.md and plots
+doc/plots/read_failure.png and doc/plots/split.png.
+
+| Corner | Split at se (mV) | Offset sigma (mV) | Noise (mV) | Margin (sigma) | wl to se (ns) | wl to se for 1e-9 (ns) | Access, model (ns) | Access, read (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 806 | 29.3 | 0.83 | 27.5 | 0.64 | 0.105 | 1.845 | 1.848 |
+| ss_cold | 547 | 31.0 | 0.66 | 17.7 | 0.90 | 0.182 | 2.676 | 2.682 |
+| ff_hot | 1057 | 28.1 | 1.00 | 37.6 | 0.52 | 0.068 | 1.463 | 1.463 |
+| sf_hot | 709 | 29.4 | 0.96 | 24.1 | 0.90 | 0.128 | 2.379 | 2.380 |
+| fs_hot | 832 | 26.4 | 0.88 | 31.5 | 0.84 | 0.149 | 2.333 | 2.337 |
+
+These figures are from `make model` (runs/model.md). The leakage droop is below 10 uV at every corner. The
+model's read is a single read of a 1 on bit 0, with the other bits as one row of cells and estimated loads, and
+is faster than the slowest of the macro bench's 32 reads (2.33 ns at tt).
+
+## Self-test engine
+
+rtl/march_bist.sv is a March C- engine in synthesisable SystemVerilog that drives the macro's cs, we, addr and
+din and compares dout. It runs the elements w0 up, r0 w1 up, r1 w0 up, r0 w1 down, r1 w0 down and r0 over the
+64 words, once with the background 0000 and once with 0101. Every flop works on the falling edge of clk, so the
+macro samples the engine's outputs half a cycle after they change and dout is compared at the next falling
+edge, 10 ns after the macro's rising edge.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | The macro's clock |
+| rst_n | in | Asynchronous reset, active low |
+| start | in | Starts a test, registered on entry |
+| busy | out | High while the test runs |
+| done | out | The test has ended |
+| fail | out | A compare has failed |
+| fail_element[2:0], fail_addr[5:0], fail_background | out | Element, word and background of the first failure |
+| cs, we, addr[5:0], din[3:0] | out | To the macro |
+| dout[3:0] | in | From the macro |
+
+tb/march_bist_tb.sv runs the engine against tb/macro_model.sv, a model of the macro with injectable faults:
+stuck-at cells, transition faults, idempotent coupling faults for both aggressor transitions and both forced
+values with the aggressor above and below the victim, inversion coupling, a decoder that ignores one address bit
+and two bridged bits of a word. It checks each fault's first detection against a behavioural reference of the
+algorithm. tb/march_bist_reset_tb.sv counts outputs that are unknown while reset is held and after it is
+released. `make bist` runs both in Icarus. `make flow` takes the engine through the stock OpenROAD flow on
+sky130hd (flow/config.mk) and times the routed design with one Liberty corner loaded at a time
+(ss_n40C_1v60 and ff_n40C_1v95) and a derate of 0.95 early and 1.05 late. The engine is 250 cells with 49 flops.
+The planted fault march_down_counts_up makes the down elements count up, which misses exactly the eight
+idempotent coupling cases that need a descending element, and bist_bench catches it.
+
+![Routed March C- engine](doc/plots/bist_layout.png)
+
 ## Layout
 
 `make gds` draws the core with klayout.db into build/gds, and `make layout` follows it with
@@ -111,7 +190,7 @@ sense amplifier, and girb/layout.py places them into the slice and the array.
 | Cell | Size (um) | Contents |
 |---|---|---|
 | bit cell | 5.45 x 0.96 | two half cells, mirrored rows share the bitline, supply and tap contacts |
-| column | 5.45 x 22.67 | 16 bit cells, precharge with its equaliser between the bitlines, read and write mux legs |
+| column | 5.45 x 23.00 | 16 bit cells, precharge with its equaliser between the bitlines, read and write mux legs |
 | write driver | 8.00 x 5.98 | data inverter, enable NAND2 gates, line drivers |
 | sense amplifier | 8.00 x 16.70 | sense line precharge, reset, latch, input pair, tail, hold latch, dout buffer |
 | slice | 9.47 x 46.03 | write driver, sense amplifier on it sharing vdd, one column above a 1 um channel |
@@ -162,8 +241,14 @@ python3 -m pip install numpy scipy matplotlib pytest klayout
 make macro PATTERN=checker    # the macro bench at every corner, recorded in runs/macro.log and runs/macro_table.md
 make gds                      # draws the core into build/gds
 make layout                   # make gds, then signoff run signoff/slice.toml
+make model                    # the read-error model at every corner, recorded in runs/model.md, plots in doc/plots
+make bist                     # the March C- bench and reset test in Icarus
+make flow                     # the March C- engine through the stock OpenROAD flow
 make check                    # the tests, then signoff run on each configuration in signoff/, side by side
+make datasheet                # doc/datasheet.md from the last signoff run and runs/model.md
 ```
+
+`make butterfly` redraws doc/plots/butterfly.png from snm runs at sf_hot and fs_hot.
 
 `make sizing` reruns the f(SNM) sizing (about 8 minutes on two cores) and rewrites runs/sizing.csv and
 doc/plots/sizing.png. `make netlists` types the generated levels and benches again. `make test` runs the pytest
@@ -189,6 +274,7 @@ dominates. runs/sizing.log and runs/sizing.csv hold the run, and doc/plots/sizin
 
 ## Documents
 
+- doc/datasheet.md: the reference manual of the macro, generated by girb/datasheet.py.
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
 - doc/design_notes.md: each design failure met, with its cause and fix.
 - runs/: the results of long runs (sizing, the macro at each corner, the energy attempts).

@@ -71,3 +71,23 @@ Each failure met while designing Girb, with its cause and the fix. Figures name 
 **Control jog too close under the array's stacks.** The met2 jog to each sense amplifier's le stub ran 0.1 um past the stub's pad and left 0.05 um to the amplifier's own met2 line (m2.2, 4 errors in the KLayout deck and 16 in Magic). The jog now ends at the pad's edge.
 
 **Array bench at a 50 ps step.** The array bench took 10 min 41 s of CPU at tt with its time step held to 50 ps, as the slice bench has it. With the macro bench's 1 ns limit it takes 3 min 27 s and gives the same 8 bits.
+
+## Read-error model
+
+**Noise at the latch's balanced point.** With se high and the latch at its own balanced point, the input pair sits in triode, and the .noise run referred 38 mV to the input at tt. The noise deck now holds the sense nodes at vdd through noiseless fixture resistors, the state at the start of a decision, which gives 0.83 mV at tt, near a hand estimate of 0.74 mV.
+
+**Offsets rounded to 10 uV.** Altering the whole 1.3 V input level passes six digits through `$&`, so every offset came out a multiple of 10 uV, and with 100 seeds two tied about every other run, which the model refuses. The offset deck now keeps a fixed common-mode source and alters only the two half differences, takes 24 bisection steps and prints with numdgt=12.
+
+**Droop not from the cells.** A floating bitline rises by itself through the other devices on it (-0.49 mV/ns at ff_hot), which hid the cells' leakage. The droop is now the difference of two runs, with the read column's other cells holding the opposite of the read cell in one and the same value in the other. That gives 0.0065 mV/ns at ff_hot, which agrees with 15 cells at 15.4 pA on about 35 fF.
+
+**The model must finish under a fault.** A bench that crashes does not catch a fault, so a wrong transistor read is printed as read_ok = 0 with its access figures left out, and the model still exits 0. A failed measure, a missing value, an ngspice error or two seeds with the same offset exit non-zero.
+
+## Self-test engine
+
+**Unregistered start.** start fed the enables of most flops directly and left 1.26 ns of setup slack at the slow corner under the 6 ns input budget. start is now registered on entry.
+
+**Bench sampled a stale done.** With start registered, the bench read the previous run's done and ended at once (36 false failures). The bench now holds start until busy rises and then waits for busy to fall.
+
+**Icarus traps in the bench.** `.len()` on an element of a string array returned the size of the array, so the reference ran the wrong elements, and `$isunknown` of a concatenation with a constant returned 1 for known values. The bench copies the element into a local string first and tests each signal alone.
+
+**Slow corner of the flow.** The first slow Liberty view (ss_100C_1v60) was not the slowest. At 1.60 V the -40 C view is 0.22 ns slower on setup, because of temperature inversion, so SLOW_LIB_FILES is ss_n40C_1v60, which also matches ss_cold.
