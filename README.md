@@ -56,11 +56,11 @@ cycle just after the rising edge. cs has the latch alone, because it gates the a
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a fresh clone with an empty HOME (2026-12-25). The
-column, the slice, the write driver and the sense amplifier are drawn (see Layout), and every bench that holds
-them simulates their Magic extraction. The control block and the decoders are not drawn and stay schematic, so
-signoff reports these rows as met on the schematic. The bit cell rows use the schematic half cell, as the
-specification asks.
+Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit 5eb351a with an empty HOME
+(2026-12-25). The column, the slice, the write driver and the sense amplifier are drawn (see Layout), and every
+bench that holds them simulates their Magic extraction. The control block and the decoders are not drawn and stay
+schematic, so signoff reports these rows as met on the schematic. The bit cell rows use the schematic half cell, as
+the specification asks.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -218,9 +218,11 @@ driver drawn at its pull-up's width), which LVS catches. signoff/array.toml pass
 
 ## Run times
 
-The CI run took 17 min 29 s on 8 cores and 131 CPU minutes. One macro bench run on one thread with the extracted
-slices and columns took 14 min 20 s at tt and 14 min 25 s at ss_cold with ngspice's default solver; with the KLU
-solver, which CI uses, the array bench took 1 min 16 s of CPU at tt against 3 min 26 s, with the same figures.
+The CI run on commit 5eb351a took 24 min 42 s on 8 cores and 165 CPU minutes of user time. One macro bench run on
+one thread with the extracted slices and columns took 14 min 20 s at tt and 14 min 25 s at ss_cold with ngspice's
+default solver; with the KLU solver, which CI uses, the array bench took 1 min 16 s of CPU at tt against 3 min 26
+s, with the same figures. One model run at tt takes about 90 s of one thread, and the stock flow on the March C-
+engine about 80 s on two cores. `make model` took 3 min 32 s with three corners at a time.
 
 ## Sign-off
 
