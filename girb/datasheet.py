@@ -17,6 +17,7 @@ from pathlib import Path
 
 from girb import area as cell_area
 from girb.layout_column import CELL_HEIGHT, CELL_WIDTH, CROSS_PAD
+from girb.model import TABLE_FIGURES
 
 COMMAND = "make datasheet (python3 -m girb.datasheet)"
 
@@ -174,11 +175,7 @@ def read_figures(path):
 
 
 def model_labels():
-    """{label: figure name} of the model's own table, where girb.model gives one."""
-    try:
-        from girb.model import TABLE_FIGURES
-    except ImportError:
-        return {}
+    """{label: figure name} of the model's own table."""
     return {label.lower(): name for name, label in TABLE_FIGURES}
 
 

@@ -121,16 +121,20 @@ def offset_sigma(offsets_mv):
 
 # headers and decks
 
+def option_line(text):
+    options = re.findall(r"^\.options?\b.*$", text, flags=re.IGNORECASE | re.MULTILINE)
+    if len(options) != 1:
+        raise ModelError(f"header has {len(options)} .option lines, expected one")
+    return options[0]
+
+
 def mismatch_header(text, seed):
     """The kit's mismatch switched on and a fixed seed, other options kept."""
     text, count = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=1", text,
                           flags=re.IGNORECASE | re.MULTILINE)
     if count != 1:
         raise ModelError(f"header sets MC_MM_SWITCH {count} times, expected once")
-    options = re.findall(r"^\.options?\b.*$", text, flags=re.IGNORECASE | re.MULTILINE)
-    if len(options) != 1:
-        raise ModelError(f"header has {len(options)} .option lines, expected one")
-    line = options[0]
+    line = option_line(text)
     if re.search(r"\bseed\s*=", line, re.IGNORECASE):
         changed = re.sub(r"\bseed\s*=\s*\S+", f"seed={seed}", line, flags=re.IGNORECASE)
     else:
@@ -140,11 +144,8 @@ def mismatch_header(text, seed):
 
 def noise_header(text):
     """KLU breaks .noise, so the noise deck runs on the default solver."""
-    options = re.findall(r"^\.options?\b.*$", text, flags=re.IGNORECASE | re.MULTILINE)
-    if len(options) != 1:
-        raise ModelError(f"header has {len(options)} .option lines, expected one")
-    changed = re.sub(r"\s+klu\b", "", options[0], flags=re.IGNORECASE)
-    return text.replace(options[0], changed)
+    line = option_line(text)
+    return text.replace(line, re.sub(r"\s+klu\b", "", line, flags=re.IGNORECASE))
 
 
 def read_waves(path):
@@ -392,12 +393,25 @@ def table(runs, command):
     return "\n".join(lines)
 
 
-def plot_failure(path, runs):
+def new_plot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(5, 3.4))
+    return plt.subplots(figsize=(5, 3.4))
+
+
+def save_plot(figure, path):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_failure(path, runs):
+    figure, axes = new_plot()
     longest = 0.0
     for index, (corner, data) in enumerate(runs.items()):
         color = f"C{index}"
@@ -414,18 +428,11 @@ def plot_failure(path, runs):
     axes.set_xlabel("wordline to se (ns); dotted: present delay")
     axes.set_ylabel("log10 read-failure probability")
     axes.legend(fontsize=7, loc="upper right")
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save_plot(figure, path)
 
 
 def plot_split(path, runs):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5, 3.4))
+    figure, axes = new_plot()
     latest = 0.0
     for index, (corner, data) in enumerate(runs.items()):
         color = f"C{index}"
@@ -438,10 +445,7 @@ def plot_split(path, runs):
     axes.set_xlabel("time from the clk edge (ns); dotted: se at 50 %")
     axes.set_ylabel("split at the sense amplifier (mV)")
     axes.legend(fontsize=7, loc="upper left")
-    figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save_plot(figure, path)
 
 
 def record(argv):

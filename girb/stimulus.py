@@ -126,6 +126,25 @@ def pwl(changes, high="{vdd}"):
     return "pwl(" + " ".join(points) + ")"
 
 
+def source_lines(sources):
+    """A source and its series resistor for each {net: source value}."""
+    lines = []
+    for net, value in sources.items():
+        lines += [f"v{net} {net}_src 0 {value}", f"r{net} {net}_src {net} {SOURCE_OHM}"]
+    return lines
+
+
+def preset_lines(presets, overrides=None):
+    """.ic of each preset node at a rail, or at its value in overrides."""
+    overrides = overrides or {}
+    return [f".ic v({probe})={overrides.get(probe, '{vdd}' if level else '0')}" for probe, level in presets]
+
+
+def save_lines(probes, command="save"):
+    return [f"{command} " + " ".join(f"v({probe})" for probe in probes[index:index + 8])
+            for index in range(0, len(probes), 8)]
+
+
 def clock_levels(count):
     return strobe([(edge_ns(index), edge_ns(index) + PERIOD_NS / 2) for index in range(count)])
 
@@ -172,15 +191,9 @@ def output_loads():
 
 
 def input_lines(sequence):
-    lines = [
-        "* inputs through the source impedance",
-        f"vclk clk_src 0 {pwl(clock_levels(len(sequence)))}",
-        f"rclk clk_src clk {SOURCE_OHM}",
-    ]
-    for pin in sequence[0].pins:
-        lines.append(f"v{pin} {pin}_src 0 {pwl(pin_levels(sequence, pin))}")
-        lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHM}")
-    return lines
+    sources = {"clk": pwl(clock_levels(len(sequence)))}
+    sources |= {pin: pwl(pin_levels(sequence, pin)) for pin in sequence[0].pins}
+    return ["* inputs through the source impedance", *source_lines(sources)]
 
 
 def deck():
@@ -206,10 +219,7 @@ def deck():
     lines += ["", f"xdut {ports()} vdd_macro 0 girb", "", "* output loads"]
     lines += output_loads()
 
-    lines += ["", "* presets"]
-    for probe, level in presets:
-        lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
-    lines.append(".ic v(charge)=0")
+    lines += ["", "* presets", *preset_lines(presets), ".ic v(charge)=0"]
 
     probes = ["clk", "charge", "vdd", "xdut.xcore.se"] + [f"dout{b}" for b in range(BITS)]
     probes += [f"xdut.xcore.rbl{b}" for b in range(BITS)] + [f"xdut.xcore.rblb{b}" for b in range(BITS)]
@@ -217,8 +227,7 @@ def deck():
         "",
         f".save {' '.join(f'v({p})' for p in probes)}",
     ]
-    for index in range(0, len(presets), 8):
-        lines.append(".save " + " ".join(f"v({probe})" for probe, _ in presets[index:index + 8]))
+    lines += save_lines([probe for probe, _ in presets], ".save")
     lines += [f".tran {STEP_NS * 1000:.0f}p {stop_ns:.1f}n 0 {MAX_STEP_NS:g}n", "", ".control", "run", "set wr_singlescale"]
     lines.append(f"wrdata macro_io.txt {' '.join(f'v({p})' for p in probes)}")
     lines.append('echo "supply vdd" > macro_cells.txt')
@@ -265,20 +274,13 @@ def standby_deck():
         "varray vdd vdd_array 0",
         "",
         "* held inputs through the source impedance",
-        f"vclk clk_src 0 0",
-        f"rclk clk_src clk {SOURCE_OHM}",
+        *source_lines({"clk": "0", **{pin: "{vdd}" if value else "0" for pin, value in pins.items()}}),
     ]
-    for pin, value in pins.items():
-        lines.append(f"v{pin} {pin}_src 0 {'{vdd}' if value else 0}")
-        lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHM}")
     lines += ["", f"xdut {ports()} vdd_array vdd 0 girb_core", ""]
     lines += output_loads()
-    lines.append("")
-    for probe, level in presets:
-        lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
+    lines += ["", *preset_lines(presets)]
     lines += ["", ".options interp", ".save v(vdd) i(varray)"]
-    for index in range(0, len(presets), 8):
-        lines.append(".save " + " ".join(f"v({probe})" for probe, _ in presets[index:index + 8]))
+    lines += save_lines([probe for probe, _ in presets], ".save")
     lines += [f".tran 0.1n {stop_ns}n", "", ".control", "run"]
     lines += rail_check(presets, STANDBY_SETTLE_NS * 10)
     lines += [
@@ -309,8 +311,7 @@ def sense_read_deck():
     probes += [probe for probe, _ in presets]
 
     lines = ["girb sense read: split at the sense lines at the se edge", *read_circuit("sense_read", sequence, presets)]
-    for index in range(0, len(probes), 8):
-        lines.append("save " + " ".join(f"v({probe})" for probe in probes[index:index + 8]))
+    lines += save_lines(probes)
     lines += [f"tran {STEP_NS * 1000:.0f}p {SENSE_STOP_NS:g}n 0 {MAX_STEP_NS:g}n"]
     lines += preset_check(presets, PRESET_CHECK_NS)
     lines += [
@@ -385,10 +386,7 @@ def sense_offset_deck():
         "girb sense offset: bisection of the input difference of one sense amplifier",
         "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
         "",
-        "vsupply vdd 0 {vdd}",
-        "xoffset rbl rblb pch_b se le dout vdd 0 sense_amp",
-        f"cdout dout 0 {DOUT_LOAD_FF}f",
-        "xload dout 0 0 vdd vdd dout_next sky130_fd_sc_hd__inv_2",
+        *sense_amp_lines("offset"),
         "vtest rbl_src 0 {common_mv/1000}",
         "vtest_b rblb_src 0 {common_mv/1000}",
         f"rtest rbl_src rbl {SOURCE_OHM}",
@@ -443,6 +441,29 @@ def strobe(windows):
     return changes
 
 
+# strobe windows after each edge (ns), on the control's cycle timing
+PRECHARGE_OFF = (0.3, 10.6)
+READ_SELECT = (0.6, 10.3)
+ACCESS = (0.8, 10.3)
+SENSE = (1.3, 10.7)
+LATCH = (1.5, 10.3)
+
+
+def windows(edges, window):
+    start, stop = window
+    return strobe([(edge + start, edge + stop) for edge in edges])
+
+
+def inverted(changes):
+    return [(time, 1 - level) for time, level in changes]
+
+
+def data_changes(writes):
+    """Write data from (edge, value) pairs: the first value from the start, each next one a setup time
+    ahead of its edge."""
+    return [(0.0, writes[0][1])] + [(edge - SETUP_NS, value) for edge, value in writes[1:]]
+
+
 def read_back_checks(presets, latch, written, stop_ns, strobes):
     """Measures of a read-back bench: presets near a rail before the first edge, cells not written
     unchanged at the end, and each (dout node, edge, value) of strobes at the end of the read's high phase."""
@@ -487,21 +508,19 @@ def slice_deck():
     stop_ns = SLICE_FIRST_NS + PERIOD_NS * len(sequence)
     reads = [(edge, kind, row, value) for edge, (kind, row, value) in zip(edges, sequence) if kind == "read"]
     writes = [(edge, row, value) for edge, (kind, row, value) in zip(edges, sequence) if kind == "write"]
-    near, far = SLICE_ROWS
+    read_edges = [edge for edge, *_ in reads]
+    write_edges = [edge for edge, *_ in writes]
     drives = {
-        "pch_b": strobe([(edge + 0.3, edge + 10.6) for edge in edges]),
-        "rsel_b": [(t, 1 - level) for t, level in strobe([(edge + 0.6, edge + 10.3) for edge, *_ in reads])],
-        "wsel": strobe([(edge + 0.8, edge + 10.3) for edge, *_ in writes]),
-        "wen": strobe([(edge + 0.8, edge + 10.3) for edge, *_ in writes]),
-        "se": strobe([(edge + 1.3, edge + 10.7) for edge, *_ in reads]),
-        "le": strobe([(edge + 1.5, edge + 10.3) for edge, *_ in reads]),
-        f"wl{near}": strobe([(edge + 0.8, edge + 10.3) for edge, (_, row, _) in zip(edges, sequence) if row == near]),
-        f"wl{far}": strobe([(edge + 0.8, edge + 10.3) for edge, (_, row, _) in zip(edges, sequence) if row == far]),
+        "pch_b": windows(edges, PRECHARGE_OFF),
+        "rsel_b": inverted(windows(read_edges, READ_SELECT)),
+        "wsel": windows(write_edges, ACCESS),
+        "wen": windows(write_edges, ACCESS),
+        "se": windows(read_edges, SENSE),
+        "le": windows(read_edges, LATCH),
     }
-    din = [(0.0, writes[0][2])]
-    for edge, _, value in writes[1:]:
-        din.append((edge - SETUP_NS, value))
-    drives["din"] = din
+    for row in SLICE_ROWS:
+        drives[f"wl{row}"] = windows([edge for edge, (_, at, _) in zip(edges, sequence) if at == row], ACCESS)
+    drives["din"] = data_changes([(edge, value) for edge, _, value in writes])
 
     # cell q levels: the slice's column holds the inverse of what each row gets first, the load
     # columns a checkerboard
@@ -531,9 +550,7 @@ def slice_deck():
         "",
         "* strobes and data through the source impedance",
     ]
-    for name, changes in drives.items():
-        lines.append(f"v{name} {name}_src 0 {pwl(changes)}")
-        lines.append(f"r{name} {name}_src {name} {SOURCE_OHM}")
+    lines += source_lines({name: pwl(changes) for name, changes in drives.items()})
     held = " ".join(f"wl{row}" if row in SLICE_ROWS else "wl_off" for row in range(ROWS))
     lines += [
         "",
@@ -549,8 +566,7 @@ def slice_deck():
         "xnext dout 0 0 vdd vdd dout_next sky130_fd_sc_hd__inv_2",
         "",
     ]
-    for probe, level in presets + latch:
-        lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
+    lines += preset_lines(presets + latch)
     lines += [
         "",
         ".csparam vdd_v={vdd}",
@@ -559,8 +575,7 @@ def slice_deck():
         ".control",
         "save v(dout) v(rbl) v(rblb) v(se) " + " ".join(f"v({probe})" for probe, _ in latch),
     ]
-    for index in range(0, len(presets), 8):
-        lines.append("save " + " ".join(f"v({probe})" for probe, _ in presets[index:index + 8]))
+    lines += save_lines([probe for probe, _ in presets])
     written = {f"{columns[0]}.q{row}" for row in SLICE_ROWS} | {f"{columns[0]}.qb{row}" for row in SLICE_ROWS}
     lines += ["run", ""]
     lines += read_back_checks(presets, latch, written, stop_ns, [("dout", edge, value) for edge, _, _, value in reads])
@@ -586,20 +601,17 @@ def array_deck():
     writes = [(edge, row, value, position) for edge, (kind, row, value, position) in zip(edges, sequence)
               if kind == "write"]
     drives = {
-        "pch_b": strobe([(edge + 0.3, edge + 10.6) for edge in edges]),
-        "wen": strobe([(edge + 0.8, edge + 10.3) for edge, *_ in writes]),
-        "se": strobe([(edge + 1.3, edge + 10.7) for edge, *_ in reads]),
-        "le": strobe([(edge + 1.5, edge + 10.3) for edge, *_ in reads]),
+        "pch_b": windows(edges, PRECHARGE_OFF),
+        "wen": windows([edge for edge, *_ in writes], ACCESS),
+        "se": windows([edge for edge, *_ in reads], SENSE),
+        "le": windows([edge for edge, *_ in reads], LATCH),
     }
     for position in range(MUX):
-        selected = [(edge + 0.6, edge + 10.3) for edge, _, _, at in reads if at == position]
-        drives[f"rsel_b{position}"] = [(t, 1 - level) for t, level in strobe(selected)]
-        drives[f"wsel{position}"] = strobe([(edge + 0.8, edge + 10.3) for edge, _, _, at in writes if at == position])
+        drives[f"rsel_b{position}"] = inverted(windows([edge for edge, _, _, at in reads if at == position], READ_SELECT))
+        drives[f"wsel{position}"] = windows([edge for edge, _, _, at in writes if at == position], ACCESS)
     for row in SLICE_ROWS:
-        drives[f"wl{row}"] = strobe([(edge + 0.8, edge + 10.3) for edge, (_, at, *_) in zip(edges, sequence) if at == row])
-    din = [(0.0, writes[0][2])]
-    for edge, _, value, _ in writes[1:]:
-        din.append((edge - SETUP_NS, value))
+        drives[f"wl{row}"] = windows([edge for edge, (_, at, *_) in zip(edges, sequence) if at == row], ACCESS)
+    din = data_changes([(edge, value) for edge, _, value, _ in writes])
     for bit in range(BITS):
         drives[f"din{bit}"] = din
 
@@ -630,9 +642,7 @@ def array_deck():
         "",
         "* strobes and data through the source impedance",
     ]
-    for name, changes in drives.items():
-        lines.append(f"v{name} {name}_src 0 {pwl(changes)}")
-        lines.append(f"r{name} {name}_src {name} {SOURCE_OHM}")
+    lines += source_lines({name: pwl(changes) for name, changes in drives.items()})
     held = " ".join(f"wl{row}" if row in SLICE_ROWS else "wl_off" for row in range(ROWS))
     selects = " ".join([f"rsel_b{m}" for m in range(MUX)] + [f"wsel{m}" for m in range(MUX)])
     data_in = " ".join(f"din{bit}" for bit in range(BITS))
@@ -644,8 +654,7 @@ def array_deck():
             f"xnext{bit} dout{bit} 0 0 vdd vdd dout_next{bit} sky130_fd_sc_hd__inv_2",
         ]
     lines.append("")
-    for probe, level in presets + latch:
-        lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
+    lines += preset_lines(presets + latch)
     lines += [
         "",
         ".csparam vdd_v={vdd}",
@@ -654,9 +663,7 @@ def array_deck():
         ".control",
         f"save {' '.join(f'v(dout{bit})' for bit in range(BITS))} v(rbl0) v(rblb0) v(se)",
     ]
-    probes = [probe for probe, _ in presets + latch]
-    for index in range(0, len(probes), 8):
-        lines.append("save " + " ".join(f"v({probe})" for probe in probes[index:index + 8]))
+    lines += save_lines([probe for probe, _ in presets + latch])
     # the corner columns are the first of bit 0 and the last of bit 3
     strobes = [(f"dout{0 if position == 0 else BITS - 1}", edge, value) for edge, _, value, position in reads]
     lines += ["run", ""]
@@ -693,9 +700,7 @@ def read_circuit(name, sequence, presets):
         f"xdut {ports()} vdd vdd 0 {name}",
     ]
     lines += output_loads()
-    lines.append("")
-    for probe, level in presets:
-        lines.append(f".ic v({probe})={'{vdd}' if level else '0'}")
+    lines += ["", *preset_lines(presets)]
     lines += [
         "",
         ".csparam vdd_v={vdd}",
@@ -739,8 +744,7 @@ def model_read_deck():
 
     lines = ["girb model read: wordline, sense enable, sense lines and dout of one read",
              *read_circuit("model_read", sequence, presets)]
-    for index in range(0, len(probes), 8):
-        lines.append("save " + " ".join(f"v({probe})" for probe in probes[index:index + 8]))
+    lines += save_lines(probes)
     lines += [f"tran {STEP_NS * 1000:.0f}p {SENSE_STOP_NS:g}n 0 {MODEL_MAX_STEP_NS * 1000:.0f}p"]
     lines += preset_check(presets, PRESET_CHECK_NS)
     lines.append("let read_ok = 1")
@@ -799,9 +803,7 @@ def model_droop_deck():
         "vsupply vdd 0 {vdd}",
         "* strobes and held inputs through the source impedance",
     ]
-    for name, value in held.items():
-        lines.append(f"v{name} {name}_src 0 {value}")
-        lines.append(f"r{name} {name}_src {name} {SOURCE_OHM}")
+    lines += source_lines(held)
     lines += [
         "",
         f"xdut {' '.join(['wl_off'] * ROWS)} pch_b {rsel} {wsel} d0 wen se le dout0 rbl0 rblb0 vdd vdd 0 model_droop",
@@ -809,8 +811,7 @@ def model_droop_deck():
         "xload0 dout0 0 0 vdd vdd dout0_next sky130_fd_sc_hd__inv_2",
         "",
     ]
-    for probe, level in presets:
-        lines.append(f".ic v({probe})={unselected.get(probe, '{vdd}' if level else '0')}")
+    lines += preset_lines(presets, unselected)
     lines += [
         "",
         ".csparam vdd_v={vdd}",
@@ -818,8 +819,7 @@ def model_droop_deck():
         ".control",
         "save v(rbl0) v(rblb0)",
     ]
-    for index in range(0, len(presets), 8):
-        lines.append("save " + " ".join(f"v({probe})" for probe, _ in presets[index:index + 8]))
+    lines += save_lines([probe for probe, _ in presets])
     lines += [f"tran {STEP_NS * 1000:.0f}p {last:g}n 0 {MODEL_MAX_STEP_NS * 1000:.0f}p"]
     lines += preset_check(presets, DROOP_START_NS / 2)
     lines += [
