@@ -317,14 +317,8 @@ def sense_read_deck():
     lines += [
         "meas tran rbl_se find v(xdut.rbl0) when v(xdut.se)=half rise=1",
         "meas tran rblb_se find v(xdut.rblb0) when v(xdut.se)=half rise=1",
-        "let read_ok = 1",
     ]
-    for bit in range(BITS):
-        expected = (read.data >> bit) & 1
-        lines += [
-            f"meas tran level find v(dout{bit}) at={SENSE_STOP_NS - 0.1:g}n",
-            f"let read_ok = read_ok * ((level gt half) eq {expected})",
-        ]
+    lines += read_ok_lines(read)
     lines += [
         "let split_mv = (rbl_se - rblb_se)*1000",
         "let common_mv = (rbl_se + rblb_se)*500",
@@ -679,6 +673,18 @@ SENSE_SE_NS = 0.6
 SENSE_AMP_STOP_NS = 4.0
 
 
+def read_ok_lines(read):
+    """read_ok is 1 when every dout holds the read word before the end of the run."""
+    lines = ["let read_ok = 1"]
+    for bit in range(BITS):
+        expected = (read.data >> bit) & 1
+        lines += [
+            f"meas tran level find v(dout{bit}) at={SENSE_STOP_NS - 0.1:g}n",
+            f"let read_ok = read_ok * ((level gt half) eq {expected})",
+        ]
+    return lines
+
+
 def read_circuit(name, sequence, presets):
     """Deck text from the generator line to .control of a read of bit 0 with the control and a row driver."""
     lines = [
@@ -747,13 +753,7 @@ def model_read_deck():
     lines += save_lines(probes)
     lines += [f"tran {STEP_NS * 1000:.0f}p {SENSE_STOP_NS:g}n 0 {MODEL_MAX_STEP_NS * 1000:.0f}p"]
     lines += preset_check(presets, PRESET_CHECK_NS)
-    lines.append("let read_ok = 1")
-    for bit in range(BITS):
-        expected = (read.data >> bit) & 1
-        lines += [
-            f"meas tran level find v(dout{bit}) at={SENSE_STOP_NS - 0.1:g}n",
-            f"let read_ok = read_ok * ((level gt half) eq {expected})",
-        ]
+    lines += read_ok_lines(read)
     lines += [
         "set wr_singlescale",
         f"wrdata model_read.txt {' '.join(f'v({probe})' for probe in waves)}",
