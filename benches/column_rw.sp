@@ -9,7 +9,7 @@ xcol2 bl2 blb2 wl_off wl_off wl_off wl_off wl_off wl wl_off wl_off wl_off wl_off
 xcol3 bl3 blb3 wl_off wl_off wl_off wl_off wl_off wl wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off
 + pch_b idle_rsel_b idle_wsel rbl rblb wbl wblb vdd 0 column
 xwrite din wen wbl wblb vdd 0 write_driver
-xsense rbl rblb pch_b se le dout vdd 0 sense_amp
+xsense rbl rblb pch_b se le dout pending vdd 0 sense_amp
 
 * dout load
 cdout dout 0 20f

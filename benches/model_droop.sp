@@ -2,7 +2,7 @@ girb model droop: leakage of the unselected cells of the read column onto the hi
 * typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand
 
 .subckt model_droop wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 d0 wen se le dout0 rbl0 rblb0 vdd_array vdd vss
-xslice0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d0 wen se le dout0 rbl0 rblb0 wbl0 wblb0 vdd_array vdd vss slice
+xslice0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d0 wen se le dout0 pending0 rbl0 rblb0 wbl0 wblb0 vdd_array vdd vss slice
 crbl0 rbl0 vss 2.25f
 crblb0 rblb0 vss 2.25f
 cwbl0 wbl0 vss 2.25f

@@ -4,10 +4,10 @@ girb model read: wordline, sense enable, sense lines and dout of one read
 * control, row driver and bit 0 as in the macro; the other bits keep their periphery,
 * columns and the cells of the read row as leaves, which load the wordline and the selects
 .subckt model_read clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dout0 dout1 dout2 dout3 vdd_array vdd vss
-xctl clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3 pch_b wl_en rd_en wr_en wen se le vdd vss control
+xctl clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 pending0 pending1 pending2 pending3 a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3 pch_b wl_en rd_en wr_en wen se le vdd vss control
 xrow a2 a3 a4 a5 a2_b a3_b a4_b a5_b wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 xcdec a0 a1 a0_b a1_b rd_en wr_en rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 vdd vss column_decoder
-xslice0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d0 wen se le dout0 rbl0 rblb0 wbl0 wblb0 vdd_array vdd vss slice
+xslice0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d0 wen se le dout0 pending0 rbl0 rblb0 wbl0 wblb0 vdd_array vdd vss slice
 crbl0 rbl0 vss 2.25f
 crblb0 rblb0 vss 2.25f
 cwbl0 wbl0 vss 2.25f
@@ -16,7 +16,7 @@ xcol1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 
 xcol2 bl2 blb2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b2 wsel2 rbl0 rblb0 wbl0 wblb0 vdd_array vss column
 xcol3 bl3 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b3 wsel3 rbl0 rblb0 wbl0 wblb0 vdd_array vss column
 xwd1 d1 wen wbl1 wblb1 vdd vss write_driver
-xsa1 rbl1 rblb1 pch_b se le dout1 vdd vss sense_amp
+xsa1 rbl1 rblb1 pch_b se le dout1 pending1 vdd vss sense_amp
 crbl1 rbl1 vss 3f
 crblb1 rblb1 vss 3f
 cwbl1 wbl1 vss 3f
@@ -50,7 +50,7 @@ xa_r5_c7 bl7 wl5 qb_r5_c7 q_r5_c7 vdd_array vss halfcell
 xb_r5_c7 blb7 wl5 q_r5_c7 qb_r5_c7 vdd_array vss halfcell
 cwl_c7 wl5 vss 0.5f
 xwd2 d2 wen wbl2 wblb2 vdd vss write_driver
-xsa2 rbl2 rblb2 pch_b se le dout2 vdd vss sense_amp
+xsa2 rbl2 rblb2 pch_b se le dout2 pending2 vdd vss sense_amp
 crbl2 rbl2 vss 3f
 crblb2 rblb2 vss 3f
 cwbl2 wbl2 vss 3f
@@ -84,7 +84,7 @@ xa_r5_c11 bl11 wl5 qb_r5_c11 q_r5_c11 vdd_array vss halfcell
 xb_r5_c11 blb11 wl5 q_r5_c11 qb_r5_c11 vdd_array vss halfcell
 cwl_c11 wl5 vss 0.5f
 xwd3 d3 wen wbl3 wblb3 vdd vss write_driver
-xsa3 rbl3 rblb3 pch_b se le dout3 vdd vss sense_amp
+xsa3 rbl3 rblb3 pch_b se le dout3 pending3 vdd vss sense_amp
 crbl3 rbl3 vss 3f
 crblb3 rblb3 vss 3f
 cwbl3 wbl3 vss 3f

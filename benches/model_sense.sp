@@ -2,7 +2,7 @@ girb model sense: decision time of one sense amplifier at a known split
 * typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand
 
 vsupply vdd 0 {vdd}
-xsense rbl rblb pch_b se le dout vdd 0 sense_amp
+xsense rbl rblb pch_b se le dout pending vdd 0 sense_amp
 cdout dout 0 20f
 xload dout 0 0 vdd vdd dout_next sky130_fd_sc_hd__inv_2
 vtest rbl_src 0 {high_mv/1000}

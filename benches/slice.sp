@@ -29,7 +29,7 @@ rwl15 wl15_src wl15 50
 vdin din_src 0 pwl(0 {vdd} 18.9062n {vdd} 19.0938n 0 98.9062n 0 99.0938n {vdd})
 rdin din_src din 50
 
-xslice wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl15 pch_b rsel_b wsel din wen se le dout rbl rblb wbl wblb vdd vdd 0 slice
+xslice wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl15 pch_b rsel_b wsel din wen se le dout pending rbl rblb wbl wblb vdd vdd 0 slice
 xload1 bl1 blb1 wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl15 pch_b idle_rsel_b idle_wsel rbl rblb wbl wblb vdd 0 column
 xload2 bl2 blb2 wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl15 pch_b idle_rsel_b idle_wsel rbl rblb wbl wblb vdd 0 column
 xload3 bl3 blb3 wl0 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl15 pch_b idle_rsel_b idle_wsel rbl rblb wbl wblb vdd 0 column

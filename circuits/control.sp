@@ -1,5 +1,5 @@
 * girb control: input latches and flops, clocked nand gating, se delay chain
-.subckt control clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
+.subckt control clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 pending0 pending1 pending2 pending3
 + a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3
 + pch_b wl_en rd_en wr_en wen se le vdd vss
 

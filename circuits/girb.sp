@@ -5,12 +5,12 @@
 .subckt girb_core clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dout0 dout1 dout2 dout3 vdd_array vdd vss
 
 * control and decoders
-xctl clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3 pch_b wl_en rd_en wr_en wen se le vdd vss control
+xctl clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 pending0 pending1 pending2 pending3 a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3 pch_b wl_en rd_en wr_en wen se le vdd vss control
 xrow a2 a3 a4 a5 a2_b a3_b a4_b a5_b wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 xcdec a0 a1 a0_b a1_b rd_en wr_en rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 vdd vss column_decoder
 
 * bit 0
-xslice0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d0 wen se le dout0 rbl0 rblb0 wbl0 wblb0 vdd_array vdd vss slice
+xslice0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d0 wen se le dout0 pending0 rbl0 rblb0 wbl0 wblb0 vdd_array vdd vss slice
 crbl0 rbl0 vss 2.25f
 crblb0 rblb0 vss 2.25f
 cwbl0 wbl0 vss 2.25f
@@ -20,7 +20,7 @@ xcol2 bl2 blb2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 
 xcol3 bl3 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b3 wsel3 rbl0 rblb0 wbl0 wblb0 vdd_array vss column
 
 * bit 1
-xslice1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d1 wen se le dout1 rbl1 rblb1 wbl1 wblb1 vdd_array vdd vss slice
+xslice1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d1 wen se le dout1 pending1 rbl1 rblb1 wbl1 wblb1 vdd_array vdd vss slice
 crbl1 rbl1 vss 2.25f
 crblb1 rblb1 vss 2.25f
 cwbl1 wbl1 vss 2.25f
@@ -30,7 +30,7 @@ xcol6 bl6 blb6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 
 xcol7 bl7 blb7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b3 wsel3 rbl1 rblb1 wbl1 wblb1 vdd_array vss column
 
 * bit 2
-xslice2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d2 wen se le dout2 rbl2 rblb2 wbl2 wblb2 vdd_array vdd vss slice
+xslice2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d2 wen se le dout2 pending2 rbl2 rblb2 wbl2 wblb2 vdd_array vdd vss slice
 crbl2 rbl2 vss 2.25f
 crblb2 rblb2 vss 2.25f
 cwbl2 wbl2 vss 2.25f
@@ -40,7 +40,7 @@ xcol10 bl10 blb10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 xcol11 bl11 blb11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b3 wsel3 rbl2 rblb2 wbl2 wblb2 vdd_array vss column
 
 * bit 3
-xslice3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d3 wen se le dout3 rbl3 rblb3 wbl3 wblb3 vdd_array vdd vss slice
+xslice3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d3 wen se le dout3 pending3 rbl3 rblb3 wbl3 wblb3 vdd_array vdd vss slice
 crbl3 rbl3 vss 2.25f
 crblb3 rblb3 vss 2.25f
 cwbl3 wbl3 vss 2.25f
@@ -50,7 +50,7 @@ xcol14 bl14 blb14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b3 wsel3 rbl3 rblb3 wbl3 wblb3 vdd_array vss column
 .ends
 
-* the array supply is split out inside only, so that a bench can measure array standby
-.subckt girb clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dout0 dout1 dout2 dout3 vdd vss
-xcore clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dout0 dout1 dout2 dout3 vdd vdd vss girb_core
+* the array keeps its own supply pin, so that array standby stays measurable
+.subckt girb clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dout0 dout1 dout2 dout3 vdd_array vdd vss
+xcore clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dout0 dout1 dout2 dout3 vdd_array vdd vss girb_core
 .ends

@@ -1,6 +1,6 @@
 * girb sense amplifier: current-controlled latch with output hold latch
 * after thesis "SRAM unit cell optimisation with 250 nm CMOS technology and 2 Kb SRAM design", sections 2.5.4 and 2.6
-.subckt sense_amp rbl rblb pch_b se le dout vdd vss
+.subckt sense_amp rbl rblb pch_b se le dout pending vdd vss
 * sense line precharge and equaliser
 xpre_rbl rbl pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpre_rblb rblb pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -27,6 +27,12 @@ xone_n one sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xone_p one sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xzero_n zero sense_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xzero_p zero sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* completion, high until one or zero rises; the control holds le low until every bit has decided
+xpend_n1 pending one vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpend_n2 pending zero vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpend_p1 pend_mid one vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpend_p2 pending zero pend_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * hold latch, set or cleared through le
 * it is written only by a resolved decision, so dout holds across the reset of the amplifier

@@ -14,6 +14,10 @@ def wordlines():
     return " ".join(f"wl{row}" for row in range(ROWS))
 
 
+def pending():
+    return " ".join(f"pending{bit}" for bit in range(BITS))
+
+
 # estimated wire loads of the columns that stay schematic (the bits of the sense bench that only load the
 # read row): a cell height of bitline and half a cell width of wordline for each half cell, and the
 # bitline's run through the precharge and mux leg
@@ -38,10 +42,10 @@ def column():
 def slice_():
     lines = [
         GENERATED,
-        f".subckt slice {wordlines()} pch_b rsel_b wsel din wen se le dout rbl rblb wbl wblb vdd_array vdd vss",
+        f".subckt slice {wordlines()} pch_b rsel_b wsel din wen se le dout pending rbl rblb wbl wblb vdd_array vdd vss",
         f"xcol bl blb {wordlines()} pch_b rsel_b wsel rbl rblb wbl wblb vdd_array vss column",
         "xwd din wen wbl wblb vdd vss write_driver",
-        "xsa rbl rblb pch_b se le dout vdd vss sense_amp",
+        "xsa rbl rblb pch_b se le dout pending vdd vss sense_amp",
         ".ends",
     ]
     return "\n".join(lines) + "\n"
@@ -65,11 +69,11 @@ def array():
     wsel = " ".join(f"wsel{m}" for m in range(MUX))
     data_in = " ".join(f"din{b}" for b in range(BITS))
     data_out = " ".join(f"dout{b}" for b in range(BITS))
-    lines = [GENERATED, f".subckt array {wordlines()} pch_b {rsel} {wsel} {data_in} wen se le {data_out} vdd_array vdd vss"]
+    lines = [GENERATED, f".subckt array {wordlines()} pch_b {rsel} {wsel} {data_in} wen se le {data_out} {pending()} vdd_array vdd vss"]
     for bit in range(BITS):
         lines += [
             f"xwd{bit} din{bit} wen wbl{bit} wblb{bit} vdd vss write_driver",
-            f"xsa{bit} rbl{bit} rblb{bit} pch_b se le dout{bit} vdd vss sense_amp",
+            f"xsa{bit} rbl{bit} rblb{bit} pch_b se le dout{bit} pending{bit} vdd vss sense_amp",
         ]
         lines += [column_line(bit, position) for position in range(MUX)]
     lines.append(".ends")
@@ -102,7 +106,7 @@ def periphery_lines():
     rsel = " ".join(f"rsel_b{m}" for m in range(MUX))
     wsel = " ".join(f"wsel{m}" for m in range(MUX))
     return [
-        f"xctl clk cs we {address} {data_in} {latched} {latched_b} {data} "
+        f"xctl clk cs we {address} {data_in} {pending()} {latched} {latched_b} {data} "
         "pch_b wl_en rd_en wr_en wen se le vdd vss control",
         f"xrow a2 a3 a4 a5 a2_b a3_b a4_b a5_b wl_en {wordlines()} vdd vss row_decoder",
         f"xcdec a0 a1 a0_b a1_b rd_en wr_en {rsel} {wsel} vdd vss column_decoder",
@@ -112,7 +116,7 @@ def periphery_lines():
 def bit_lines(bit):
     """The slice of one bit, with its other three columns on its sense and write lines."""
     lines = [
-        f"xslice{bit} {wordlines()} pch_b rsel_b0 wsel0 d{bit} wen se le dout{bit} "
+        f"xslice{bit} {wordlines()} pch_b rsel_b0 wsel0 d{bit} wen se le dout{bit} pending{bit} "
         f"rbl{bit} rblb{bit} wbl{bit} wblb{bit} vdd_array vdd vss slice",
     ]
     # the slice holds its own leg's run of these lines
@@ -127,7 +131,7 @@ def bit_row_lines(bit, row):
     wordline and selects where the whole array would cost too much time."""
     lines = [
         f"xwd{bit} d{bit} wen wbl{bit} wblb{bit} vdd vss write_driver",
-        f"xsa{bit} rbl{bit} rblb{bit} pch_b se le dout{bit} vdd vss sense_amp",
+        f"xsa{bit} rbl{bit} rblb{bit} pch_b se le dout{bit} pending{bit} vdd vss sense_amp",
     ]
     for line in ("rbl", "rblb", "wbl", "wblb"):
         lines.append(f"c{line}{bit} {line}{bit} vss {MUX * LEG_LINE_FF:g}f")
@@ -170,9 +174,9 @@ def top():
     lines += [
         ".ends",
         "",
-        "* the array supply is split out inside only, so that a bench can measure array standby",
-        f".subckt girb {ports()} vdd vss",
-        f"xcore {ports()} vdd vdd vss girb_core",
+        "* the array keeps its own supply pin, so that array standby stays measurable",
+        f".subckt girb {ports()} vdd_array vdd vss",
+        f"xcore {ports()} vdd_array vdd vss girb_core",
         ".ends",
     ]
     return "\n".join(lines) + "\n"

@@ -4,7 +4,7 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from girb.netlist import (BITS, MUX, ROWS, bit_lines, bit_row_lines, cell_nodes, hold_nodes, periphery_lines, ports,
+from girb.netlist import (BITS, MUX, ROWS, bit_lines, bit_row_lines, cell_nodes, hold_nodes, pending, periphery_lines, ports,
                           row_cell_nodes)
 
 PERIOD_NS = 20.0
@@ -216,7 +216,7 @@ def deck():
         *input_lines(sequence),
     ]
 
-    lines += ["", f"xdut {ports()} vdd_macro 0 girb", "", "* output loads"]
+    lines += ["", f"xdut {ports()} vdd_macro vdd_macro 0 girb", "", "* output loads"]
     lines += output_loads()
 
     lines += ["", "* presets", *preset_lines(presets), ".ic v(charge)=0"]
@@ -548,7 +548,7 @@ def slice_deck():
     held = " ".join(f"wl{row}" if row in SLICE_ROWS else "wl_off" for row in range(ROWS))
     lines += [
         "",
-        f"xslice {held} pch_b rsel_b wsel din wen se le dout rbl rblb wbl wblb vdd vdd 0 slice",
+        f"xslice {held} pch_b rsel_b wsel din wen se le dout pending rbl rblb wbl wblb vdd vdd 0 slice",
     ]
     for index in range(1, SLICE_LOAD_COLUMNS + 1):
         lines.append(f"xload{index} bl{index} blb{index} {held} pch_b idle_rsel_b idle_wsel "
@@ -641,7 +641,7 @@ def array_deck():
     selects = " ".join([f"rsel_b{m}" for m in range(MUX)] + [f"wsel{m}" for m in range(MUX)])
     data_in = " ".join(f"din{bit}" for bit in range(BITS))
     data_out = " ".join(f"dout{bit}" for bit in range(BITS))
-    lines += ["", f"xarray {held} pch_b {selects} {data_in} wen se le {data_out} vdd vdd 0 array", "", "* dout loads"]
+    lines += ["", f"xarray {held} pch_b {selects} {data_in} wen se le {data_out} {pending()} vdd vdd 0 array", "", "* dout loads"]
     for bit in range(BITS):
         lines += [
             f"cdout{bit} dout{bit} 0 {DOUT_LOAD_FF}f",
@@ -840,7 +840,7 @@ def sense_amp_lines(instance):
     """One sense amplifier with its dout load, for the decks that drive it directly."""
     return [
         "vsupply vdd 0 {vdd}",
-        f"x{instance} rbl rblb pch_b se le dout vdd 0 sense_amp",
+        f"x{instance} rbl rblb pch_b se le dout pending vdd 0 sense_amp",
         f"cdout dout 0 {DOUT_LOAD_FF}f",
         "xload dout 0 0 vdd vdd dout_next sky130_fd_sc_hd__inv_2",
     ]
