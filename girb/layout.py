@@ -74,10 +74,10 @@ def write_line(drawing, driver_pin, x, cross_y, upper_x, column_y):
 def draw_slice(layout, column, column_pins, sense, sense_pins, driver, driver_pins, name="slice"):
     """Write driver, sense amplifier on it sharing vdd, and the column above a short channel."""
     d = Drawing(layout, name)
-    width = max(sense.bbox().width(), driver.bbox().width())
 
     sense_y, sense_top = place_periphery(d, 0.0, sense, sense_pins, driver, driver_pins)
-    column_x = (width - column_pins["wsel"][3]) / 2
+    line_centre = (centre(sense_pins["rbl"])[0] + centre(sense_pins["rblb"])[0]) / 2
+    column_x = line_centre - column_pins["wsel"][3] / 2
     column_y = sense_top + CHANNEL
 
     d.place(column, column_x, column_y)
@@ -126,7 +126,7 @@ def draw_slice(layout, column, column_pins, sense, sense_pins, driver, driver_pi
     for net in [f"wl{row}" for row in range(16)] + ["rsel_b", "wsel"]:
         pins[net] = at_column(net)
     pins["pch_b"] = at_sense("pch_b")
-    for net in ("se", "le", "dout"):
+    for net in ("se", "le", "dout", "pending"):
         pins[net] = at_sense(net)
     for net in ("din", "wen"):
         pins[net] = driver_pins[net]
@@ -296,6 +296,7 @@ def draw_array(layout, column, column_pins, sense, sense_pins, driver, driver_pi
         _, x1, y1, x2, y2 = driver_pins["din"]
         pins[f"din{bit}"] = ("met2", x1 + x, y1, x2 + x, y2)
         pins[f"dout{bit}"] = at_sense(x, "dout")
+        pins[f"pending{bit}"] = at_sense(x, "pending")
     _, x1, y1, x2, y2 = driver_pins["vdd"]
     pins["vdd"] = ("met1", x1 + stacks[0], y1, x2 + stacks[0], y2)
     _, x1, y1, x2, y2 = driver_pins["vss"]

@@ -5,12 +5,16 @@ from pathlib import Path
 
 import klayout.db as db
 
-from girb.drawing import CONTACT, Drawing, write
+from girb.drawing import CONTACT, POLY_ENDCAP, Drawing, write
 
 HALF = CONTACT / 2
 WIRE = 0.17
 PAD = 0.145
 STUB = 0.13
+# both periphery cells share this outline; their mirrored halves are centred on CENTRE, and the sense
+# amplifier's logic row takes the width beyond 2 * CENTRE
+WIDTH = 8.86
+CENTRE = 4.0
 
 
 def vertical(drawing, layer, x, y1, y2, width=WIRE):
@@ -73,7 +77,7 @@ def draw_write_driver(layout, name="write_driver"):
     drawing = Drawing(layout, name)
     d = drawing
     gap = 0.27
-    cell_width = 8.0
+    cell_width = WIDTH
     n_top = 2.3
     pad_low = n_top + 0.33
     pad_high = pad_low + 0.54
@@ -85,36 +89,39 @@ def draw_write_driver(layout, name="write_driver"):
     din_y = p_bottom + 0.25
     well_bottom = n_top + 0.65
     vss_rail = (0.0, 0.6)
+    p_height = 2.0
     # the vdd rail is 0.65 tall, so that its centred well tap stays 0.18 inside the well and the cell
-    vdd_rail = (p_bottom + 1.68 + 0.15, p_bottom + 1.68 + 0.8)
+    vdd_rail = (p_bottom + p_height + 0.15, p_bottom + p_height + 0.8)
     top = vdd_rail[1]
 
     one_gate = 0.72
+    long_gate = 0.75
     two_gate = 1.15
-    widths = [one_gate, one_gate, two_gate, one_gate, two_gate, one_gate, one_gate]
-    left = (cell_width - sum(widths) - gap * (len(widths) - 1)) / 2
+    widths = [one_gate, long_gate, two_gate, long_gate, two_gate, long_gate, one_gate]
+    left = CENTRE - (sum(widths) + gap * (len(widths) - 1)) / 2
     starts = []
     x = left
     for width in widths:
         starts.append(x)
         x += width + gap
     right = x - gap
-    middle = starts[3] + one_gate / 2
+    middle = starts[3] + widths[3] / 2
 
     # devices, n row top aligned and p row bottom aligned on the pad channel
-    def unit(index, n_width, p_width, gates):
+    def unit(index, n_width, p_width, gates, p_length=0.15):
         n = d.mos("n", starts[index], n_top - n_width, n_width, [0.15] * gates)
-        p = d.mos("p", starts[index], p_bottom, p_width, [0.15] * gates)
-        for gate in n[1]:
-            strap(d, gate, n_top, p_bottom)
+        p = d.mos("p", starts[index], p_bottom, p_width, [p_length] * gates)
+        for n_gate, p_gate in zip(n[1], p[1]):
+            strap(d, n_gate, n_top, p_bottom)
+            strap(d, p_gate, n_top + POLY_ENDCAP, p_bottom)
         return n[0], p[0], n[1]
 
     line_bl = unit(0, 1.5, 1.0, 1)
-    drive_bl = unit(1, 0.84, 1.68, 1)
+    drive_bl = unit(1, 0.84, p_height, 1, 0.18)
     nand_bl = unit(2, 0.84, 0.84, 2)
-    din_inv = unit(3, 0.42, 0.84, 1)
+    din_inv = unit(3, 0.42, 1.0, 1, 0.18)
     nand_blb = unit(4, 0.84, 0.84, 2)
-    drive_blb = unit(5, 0.84, 1.68, 1)
+    drive_blb = unit(5, 0.84, p_height, 1, 0.18)
     line_blb = unit(6, 1.5, 1.0, 1)
 
     # supplies
@@ -122,7 +129,7 @@ def draw_write_driver(layout, name="write_driver"):
     vdd_y = rail(d, "n", *vdd_rail, 0.0, cell_width)
     nwell(d, 0.0, well_bottom, cell_width, top)
     d.rect("nsdm", 0.0, n_top - 1.5 - 0.125, cell_width, n_top + 0.125)
-    d.rect("psdm", 0.0, p_bottom - 0.125, cell_width, p_bottom + 1.68 + 0.125)
+    d.rect("psdm", 0.0, p_bottom - 0.125, cell_width, p_bottom + p_height + 0.125)
     n_sources = [line_bl[0][1], drive_bl[0][1], nand_bl[0][2], din_inv[0][1],
                  nand_blb[0][0], drive_blb[0][0], line_blb[0][0]]
     for x_source in n_sources:
@@ -256,14 +263,16 @@ def dummy(drawing, kind, x, y, width, length, tie_y):
 def draw_sense_amp(layout, name="sense_amp"):
     drawing = Drawing(layout, name)
     d = drawing
-    width = 8.0
-    height = 16.7
-    cx = width / 2
+    width = WIDTH
+    cx = CENTRE
+    # the completion track lifts everything above the logic row by one track pitch
+    rise = 0.45
+    height = 16.7 + rise
     line_x = 1.74            # rbl and rblb run at cx -+ line_x
     sense_x = 0.58           # sense and sense_b at cx -+ sense_x
     se_x = 0.55
     pin_x = 0.15
-    supply_x = (7.72, 7.9)
+    supply_x = (width - 0.28, width - 0.1)
 
     # rails: vdd at the bottom, vss at the top, so that the cell stacks on the write driver's vdd
     vdd_y = rail(d, "n", 0.0, 0.65, 0.0, width)
@@ -286,7 +295,7 @@ def draw_sense_amp(layout, name="sense_amp"):
     poly_pad(d, cx, pch_y, wide=True)
     contact(d, cx, pch_y)
     # pch_b runs on past rblb as far as it runs past rbl, so that both lines see the same coupling
-    horizontal(d, "met1", pch_y, 0.35, width - 0.6)
+    horizontal(d, "met1", pch_y, 0.35, 2 * cx - 0.6)
 
     # reset: vdd reset sense equal sense_b reset vdd
     reset_y = 2.05
@@ -350,8 +359,9 @@ def draw_sense_amp(layout, name="sense_amp"):
     n_bottom = pad_high + 0.33
     p_mcon = p_top - 0.21
     n_mcon = n_bottom + 0.21
-    hold_b_track = 9.3
-    vss_track = 9.75
+    pending_track = 9.3
+    hold_b_track = 9.3 + rise
+    vss_track = 9.75 + rise
     d.rect("met1", 0.55, vss_track - 0.15, supply_x[1], vss_track + 0.15)
 
     def lane(x, pieces, reach=()):
@@ -362,45 +372,60 @@ def draw_sense_amp(layout, name="sense_amp"):
             contact(d, region, y)
             d.rect("met1", min(region - 0.145, x - HALF), y - 0.145, max(region + 0.145, x + HALF), y + 0.145)
 
-    # dout buffer, two fingers each side
+    def long_straps(n_gates, p_gates):
+        """Joins n gates to longer p gates; the wider poly stops an end cap short of the n diffusion."""
+        for n_gate, p_gate in zip(n_gates, p_gates):
+            strap(d, n_gate, p_top, n_bottom)
+            strap(d, p_gate, p_top, n_bottom - POLY_ENDCAP)
+
+    # dout buffer, two fingers each side; the pmos reaches down over the vdd track
     out_x = 0.34
     out_n, out_gates = d.mos("n", out_x, n_bottom, 0.5, [0.15] * 2)
-    out_p, _ = d.mos("p", out_x, p_top - 1.0, 1.0, [0.15] * 2)
-    for gate in out_gates:
-        strap(d, gate, p_top, n_bottom)
+    out_p, out_p_gates = d.mos("p", out_x - 0.03, p_top - 1.2, 1.2, [0.18] * 2)
+    long_straps(out_gates, out_p_gates)
     d.rect("poly", out_gates[0][0], pad_low - 0.135, out_gates[1][1], pad_low + 0.135)
     poly_pad(d, out_n[1], pad_low, wide=True)
     contact(d, out_n[1], pad_low)
     lane(0.17, [(out_n[0], n_mcon), (out_p[0], p_mcon)])
-    for y in (n_mcon, p_mcon):
-        contact(d, out_n[2], y)
-        horizontal(d, "met1", y, out_n[0], out_n[2], 0.29)
+    for row, y in ((out_n, n_mcon), (out_p, p_mcon)):
+        contact(d, row[2], y)
+        horizontal(d, "met1", y, row[0], row[2], 0.29)
     up(d, out_n[1], n_bottom + 0.25, vss_track)
     up(d, out_p[1], p_top - 0.5, vdd_track, pad=False)
     dout_y = (n_mcon + p_mcon) / 2
     d.via(0.17, dout_y)
 
-    # set stack: hold_b set set_mid set_le vss
+    # set stack and the completion nmos of one: hold_b set set_mid set_le vss pend_n1 pending
     set_x = 1.83
-    set_n, set_gates = d.mos("n", set_x, n_bottom, 0.84, [0.15] * 2, [True, False, True])
+    set_n, set_gates = d.mos("n", set_x, n_bottom, 0.84, [0.15] * 3, [True, False, True, True])
     hold_b_lane = set_x - 0.085
     lane(hold_b_lane, [(set_n[0], n_mcon)], [pad_low])
     horizontal(d, "met1", pad_low, out_n[1], hold_b_lane, 0.29)
     up(d, set_n[0], n_bottom + 0.42, hold_b_track)
     up(d, set_n[2], n_bottom + 0.42, vss_track)
-
-    # decision inverters: one sense vss sense_b zero
-    pair_x = 3.25
-    pair_n, pair_gates = d.mos("n", pair_x, n_bottom, 0.84, [0.15] * 2)
-    pair_p, _ = d.mos("p", pair_x, p_top - 0.42, 0.42, [0.15] * 2)
-    for gate in pair_gates:
-        strap(d, gate, p_top, n_bottom)
-    up(d, pair_n[1], n_bottom + 0.42, vss_track)
-    up(d, pair_p[1], p_top - 0.21, vdd_track, pad=False)
-    one_lane = (set_x + 1.08 + pair_x) / 2
-    lane(one_lane, [(pair_n[0], n_mcon), (pair_p[0], p_mcon)])
+    up(d, set_n[3], n_bottom + 0.42, pending_track)
     set_pad = gate_pad(d, set_gates[0], pad_low)
     strap(d, set_gates[0], pad_low, n_bottom)
+    d.rect("poly", set_gates[0][0], pad_low - 0.135, set_gates[2][1], pad_low + 0.135)
+
+    # completion pmos of one under it: vdd pend_p1 pend_mid
+    mid_y = vdd_track + 0.44
+    pend_one, _ = d.mos("p", set_gates[2][0] - 0.285, p_top - 0.42, 0.42, [0.15])
+    strap(d, set_gates[2], p_top, n_bottom)
+    up(d, pend_one[0], p_top - 0.21, vdd_track, pad=False)
+    up(d, pend_one[1], p_top - 0.21, mid_y)
+
+    # decision inverters: one sense vss sense_b zero
+    pair_x = set_x + 1.51 + 0.34
+    pair_n, pair_gates = d.mos("n", pair_x, n_bottom, 0.84, [0.15] * 2)
+    pair_p, pair_p_gates = d.mos("p", pair_x - 0.03, p_top - 0.5, 0.5, [0.18] * 2)
+    long_straps(pair_gates, pair_p_gates)
+    up(d, pair_n[1], n_bottom + 0.42, vss_track)
+    # the pmos source shares the latch pmos's vdd contact, which stands too close for one of its own
+    vertical(d, "li", pair_p[1], p_top - 0.25, vdd_track)
+    horizontal(d, "li", vdd_track, pair_p[1], latch_p[3])
+    one_lane = (set_x + 1.51 + pair_x) / 2
+    lane(one_lane, [(pair_n[0], n_mcon), (pair_p[0], p_mcon)])
     horizontal(d, "met1", pad_low, set_pad, one_lane)
     sense_pad = gate_pad(d, pair_gates[0], pad_low)
     d.via(sense_pad, pad_low)
@@ -409,36 +434,48 @@ def draw_sense_amp(layout, name="sense_amp"):
     d.via(sense_b_pad, pad_high)
     horizontal(d, "met2", pad_high, sense_b_pad, cx + sense_x, 0.2)
 
-    # clear stack: vss clear_le clear_mid clear hold
-    clear_x = 4.74
-    clear_n, clear_gates = d.mos("n", clear_x, n_bottom, 0.84, [0.15] * 2, [True, False, True])
+    # clear stack and the completion nmos of zero: pending pend_n2 vss clear_le clear_mid clear hold
+    clear_x = pair_x + 1.15 + 0.34
+    clear_n, clear_gates = d.mos("n", clear_x, n_bottom, 0.84, [0.15] * 3, [True, True, False, True])
     zero_lane = (pair_x + 1.15 + clear_x) / 2
     lane(zero_lane, [(pair_n[2], n_mcon), (pair_p[2], p_mcon)])
-    clear_pad = gate_pad(d, clear_gates[1], pad_low)
-    strap(d, clear_gates[1], pad_low, n_bottom)
+    clear_pad = gate_pad(d, clear_gates[2], pad_low)
+    strap(d, clear_gates[2], pad_low, n_bottom)
+    d.rect("poly", clear_gates[0][0], pad_low - 0.135, clear_gates[2][1], pad_low + 0.135)
     horizontal(d, "met1", pad_low, zero_lane, clear_pad)
-    up(d, clear_n[0], n_bottom + 0.42, vss_track)
+    up(d, clear_n[1], n_bottom + 0.42, vss_track)
+
+    # completion pmos of zero under it: pending pend_p2 pend_mid, its drain joined to the nmos drain by li
+    pend_zero, _ = d.mos("p", clear_gates[0][0] - 0.285, p_top - 0.42, 0.42, [0.15])
+    strap(d, clear_gates[0], p_top, n_bottom)
+    up(d, pend_zero[0], p_top - 0.21, pending_track)
+    up(d, pend_zero[1], p_top - 0.21, mid_y)
+    horizontal(d, "met1", mid_y, pend_one[1], pend_zero[1])
+    horizontal(d, "met1", pending_track, pin_x, pend_zero[0])
 
     # le joins both enable gates over the n row
     le_bar = n_bottom + 0.84 + 0.13 + 0.21
-    for gate in (set_gates[1], clear_gates[0]):
+    for gate in (set_gates[1], clear_gates[1]):
         d.rect("poly", gate[0], n_bottom + 0.84, gate[1], le_bar + 0.2)
-    d.rect("poly", set_gates[1][0], le_bar, clear_gates[0][1], le_bar + 0.2)
-    le_x = (set_n[2] + pair_n[1]) / 2
+    d.rect("poly", set_gates[1][0], le_bar, clear_gates[1][1], le_bar + 0.2)
+    le_x = (set_n[3] + pair_n[1]) / 2
     le_y = le_bar + 0.135
     poly_pad(d, le_x, le_y, wide=True)
     contact(d, le_x, le_y)
     horizontal(d, "met1", le_y, pin_x, le_x)
 
-    # keepers: hold keep vss keep_b hold_b, the n gates inside the longer p gates
-    keep_x = 6.16
-    keep_p, keep_p_gates = d.mos("p", keep_x, p_top - 0.42, 0.42, [0.3] * 2)
-    keep_n, keep_n_gates = d.mos("n", keep_x + 0.15, n_bottom, 0.42, [0.15] * 2)
-    hold_lane = (clear_x + 1.08 + keep_x) / 2
-    lane(hold_lane, [(clear_n[2], n_mcon), (keep_n[0], n_mcon), (keep_p[0], p_mcon)])
-    keep_b_lane = keep_x + 1.45 + 0.17
-    lane(keep_b_lane, [(keep_n[2], n_mcon), (keep_p[2], p_mcon)])
-    for p_gate, n_gate, y in ((keep_p_gates[0], keep_n_gates[0], pad_high), (keep_p_gates[1], keep_n_gates[1], pad_low)):
+    # keepers: hold keep vss keep_b hold_b
+    # keep_pb is twice as wide as keep_p, so the p diffusion steps down past their shared vdd contact, the step
+    # held a poly spacing clear of keep_p's end cap; the p gates' wider pitch is taken up at the gate pads
+    keep_x = clear_x + 1.51 + 0.34
+    keep_p, keep_p_gates = d.mos("p", keep_x, p_top - 0.42, 0.42, [0.18])
+    keep_pb, keep_pb_gates = d.mos("p", keep_p_gates[0][1] + 0.08, p_top - 0.84, 0.84, [0.18], [False, True])
+    keep_n, keep_n_gates = d.mos("n", keep_p_gates[0][0] + 0.035 - 0.285, n_bottom, 0.42, [0.15] * 2)
+    hold_lane = (clear_x + 1.51 + keep_x) / 2
+    lane(hold_lane, [(clear_n[3], n_mcon), (keep_n[0], n_mcon), (keep_p[0], p_mcon)])
+    keep_b_lane = keep_pb[1] + 0.315
+    lane(keep_b_lane, [(keep_n[2], n_mcon), (keep_pb[1], p_mcon)])
+    for p_gate, n_gate, y in ((keep_p_gates[0], keep_n_gates[0], pad_high), (keep_pb_gates[0], keep_n_gates[1], pad_low)):
         d.rect("poly", p_gate[0], p_top, p_gate[1], y)
         strap(d, n_gate, y, n_bottom)
     hold_pad = gate_pad(d, keep_n_gates[1], pad_low)
@@ -451,12 +488,12 @@ def draw_sense_amp(layout, name="sense_amp"):
     up(d, keep_p[1], p_top - 0.21, vdd_track, pad=False)
     d.rect("npc", 0.5, pad_low - 0.185, keep_b_lane - 0.2, pad_high + 0.185)
     d.rect("nsdm", out_x - 0.125, n_bottom - 0.125, keep_x + 1.3 + 0.125, n_bottom + 0.84 + 0.125)
-    d.rect("psdm", out_x - 0.125, p_top - 1.125, keep_x + 1.45 + 0.125, p_top + 0.125)
+    d.rect("psdm", out_x - 0.155, p_top - 1.325, keep_x + 1.45 + 0.125, p_top + 0.125)
     nwell(d, 0.0, 0.0, width, n_bottom - 0.6)
 
     # latch nmos and input pair, common centroid on one diffusion:
     # sense Ln foot In tail In_b foot_b Ln_b sense_b Ln_b foot_b In_b tail In foot Ln sense
-    core_y = 12.25
+    core_y = 12.25 + rise
     core, core_gates = d.mos("n", cx - 2.465, core_y, 0.5, [0.3] * 8)
     for sign in (-1, 1):
         dummy(d, "n", cx + sign * 3.1775 - 0.4425, core_y, 0.5, 0.3, vss_y)
@@ -524,10 +561,10 @@ def draw_sense_amp(layout, name="sense_amp"):
     d.rect("poly", tail_gates[0][0], se_high - 0.135, tail_gates[1][1], tail_y - 0.13)
     poly_pad(d, cx, se_high, wide=True)
     contact(d, cx, se_high)
-    horizontal(d, "met1", se_high, se_x, width - se_x)
+    horizontal(d, "met1", se_high, se_x, 2 * cx - se_x)
 
     # vertical lines on met2
-    for x in (se_x, width - se_x):
+    for x in (se_x, 2 * cx - se_x):
         d.via(x, se_high)
         vertical(d, "met2", x, se_low, se_high, 0.2)
     for sign in (-1, 1):
@@ -542,8 +579,9 @@ def draw_sense_amp(layout, name="sense_amp"):
     # the vdd strap of a periphery cell abutted on the left
     d.via(0.35, pch_y)
     d.via(pin_x, le_y)
+    d.via(pin_x, pending_track)
     pins = {}
-    for net, y, end in (("pch_b", pch_y, 0.48), ("dout", dout_y, 0.3), ("le", le_y, 0.3)):
+    for net, y, end in (("pch_b", pch_y, 0.48), ("dout", dout_y, 0.3), ("le", le_y, 0.3), ("pending", pending_track, 0.3)):
         d.rect("met2", 0.0, y - 0.1, end, y + 0.1)
         pins[net] = ("met2", 0.0, y - 0.1, 0.3, y + 0.1)
     se_pin_y = 3.3
