@@ -49,26 +49,31 @@ cpb3 pb3 vss 6f
 
 * predecoder gate, drives four row nand2 inputs and its wire
 .subckt row_decoder_and3 a b en y vdd vss
-* wl_en nearest the output, because it arrives last
+* wl_en nearest the output, because it arrives last; a and b stay at 1.26 and 0.84, because the
+* control's address replica ends in copies of these two gates
 xne y_b en n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xna n1 a n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xnb n2 b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xpe y_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 1.26 on en alone raises y_b into the long output pmos as fast as before, for the wordline's fall
+xpe y_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xpa y_b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpb y_b b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* 2x inverter for about 15 fF of gates and wire
-xn y y_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp y y_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* inverter for four row nand2 inputs and 6 fF of wire; the pmos is off in standby with y low, so it
+* is 0.18 long (under 1 nA against 70 nA at 0.15 at ff_hot) and 3.36 wide for the drive lost to the length
+xn y y_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xp y y_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.18 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 .ends
 
 * one row: nand2 on the predecoded lines, then the wordline driver
 .subckt row_decoder_row pa pb wl vdd vss
-* series stack at 2x minimum so the fall matches a minimum inverter
-xna wl_b pa n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnb n1 pb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpa wl_b pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpb wl_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* driver for 16 cells, about 42 fF: 12 fF of 0.42 um access gates and 30 fF of wordline (extracted column)
+* nand2 sized for the long driver gate: 1.05 stack for the wordline's rise, 1.26 pmos for its fall
+xna wl_b pa n1 vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xnb n1 pb vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xpa wl_b pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xpb wl_b pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* driver for 16 cells, about 42 fF: 12 fF of 0.42 um access gates and 30 fF of wordline (extracted column);
+* the pmos is off in standby with the wordline low, so it is 0.18 long (about 1 nA against 140 nA at 0.15
+* at ff_hot) and 4.83 wide, which keeps the wordline's rise at ss_cold within 1 % of the 3.36/0.15 driver
 xn wl wl_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xp wl wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xp wl wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.83 l=0.18 ad=1.4007 as=1.4007 pd=10.24 ps=10.24
 .ends
