@@ -1,42 +1,78 @@
 girb control and decoders at 50 mhz
 
 vs vdd 0 {vdd}
+* the control draws through its own ammeter
+vctl vdd vdd_ctl 0
 
 * clock, 150 ps edges (10 to 90 %) through 50 ohm, rising through 50 % at 5 ns and every 20 ns
 vclk clk_src 0 pulse(0 {vdd} 4.90625n 187.5p 187.5p 9.8125n 20n)
 rclk clk_src clk 50
 
-* inputs, changed 0.15 ns after each edge
-* accesses: write row 5 mux 1, read row 10 mux 2, cs low (cs = we = 1 presented after its edge),
+* inputs as the macro bench drives them: each pin holds its cycle's value from 2 ns before the edge
+* to 0.15 ns after it and the inverse otherwise, the next cycle's inverse from the falling edge on
+* accesses: write row 5 mux 1, read row 10 mux 2, cs low (row 1 mux 3 presented with we high),
 * write row 12 mux 3, read row 3 mux 0
-vcs cs_src 0 pwl(0 {vdd} 25.05625n {vdd} 25.24375n 0 45.05625n 0 45.24375n {vdd} 85.05625n {vdd} 85.24375n 0)
+vcs cs_src 0 pwl(0 0 2.90625n 0 3.09375n {vdd} 5.05625n {vdd} 5.24375n 0 22.90625n 0 23.09375n {vdd} 25.05625n {vdd} 25.24375n 0 34.90625n 0 35.09375n {vdd} 42.90625n {vdd} 43.09375n 0 45.05625n 0 45.24375n {vdd} 54.90625n {vdd} 55.09375n 0 62.90625n 0 63.09375n {vdd} 65.05625n {vdd} 65.24375n 0 82.90625n 0 83.09375n {vdd} 85.05625n {vdd} 85.24375n 0)
 rcs cs_src cs 50
-vwe we_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 25.05625n 0 25.24375n {vdd} 65.05625n {vdd} 65.24375n 0)
+vwe we_src 0 pwl(0 0 2.90625n 0 3.09375n {vdd} 5.05625n {vdd} 5.24375n 0 14.90625n 0 15.09375n {vdd} 22.90625n {vdd} 23.09375n 0 25.05625n 0 25.24375n {vdd} 34.90625n {vdd} 35.09375n 0 42.90625n 0 43.09375n {vdd} 45.05625n {vdd} 45.24375n 0 62.90625n 0 63.09375n {vdd} 65.05625n {vdd} 65.24375n 0 74.90625n 0 75.09375n {vdd} 82.90625n {vdd} 83.09375n 0 85.05625n 0 85.24375n {vdd})
 rwe we_src we 50
-vaddr0 addr0_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 25.05625n 0 25.24375n {vdd} 65.05625n {vdd} 65.24375n 0 85.05625n 0 85.24375n {vdd})
+vaddr0 addr0_src 0 pwl(0 0 2.90625n 0 3.09375n {vdd} 5.05625n {vdd} 5.24375n 0 14.90625n 0 15.09375n {vdd} 22.90625n {vdd} 23.09375n 0 25.05625n 0 25.24375n {vdd} 34.90625n {vdd} 35.09375n 0 42.90625n 0 43.09375n {vdd} 45.05625n {vdd} 45.24375n 0 62.90625n 0 63.09375n {vdd} 65.05625n {vdd} 65.24375n 0 74.90625n 0 75.09375n {vdd} 82.90625n {vdd} 83.09375n 0 85.05625n 0 85.24375n {vdd})
 raddr0 addr0_src addr0 50
-vaddr1 addr1_src 0 pwl(0 0 5.05625n 0 5.24375n {vdd} 65.05625n {vdd} 65.24375n 0 85.05625n 0 85.24375n {vdd})
+vaddr1 addr1_src 0 pwl(0 {vdd} 2.90625n {vdd} 3.09375n 0 5.05625n 0 5.24375n {vdd} 14.90625n {vdd} 15.09375n 0 22.90625n 0 23.09375n {vdd} 25.05625n {vdd} 25.24375n 0 42.90625n 0 43.09375n {vdd} 45.05625n {vdd} 45.24375n 0 62.90625n 0 63.09375n {vdd} 65.05625n {vdd} 65.24375n 0 74.90625n 0 75.09375n {vdd} 82.90625n {vdd} 83.09375n 0 85.05625n 0 85.24375n {vdd})
 raddr1 addr1_src addr1 50
-vaddr2 addr2_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 25.05625n 0 25.24375n {vdd} 45.05625n {vdd} 45.24375n 0 65.05625n 0 65.24375n {vdd})
+vaddr2 addr2_src 0 pwl(0 0 2.90625n 0 3.09375n {vdd} 5.05625n {vdd} 5.24375n 0 14.90625n 0 15.09375n {vdd} 22.90625n {vdd} 23.09375n 0 25.05625n 0 25.24375n {vdd} 34.90625n {vdd} 35.09375n 0 42.90625n 0 43.09375n {vdd} 45.05625n {vdd} 45.24375n 0 54.90625n 0 55.09375n {vdd} 62.90625n {vdd} 63.09375n 0 65.05625n 0 65.24375n {vdd} 74.90625n {vdd} 75.09375n 0 82.90625n 0 83.09375n {vdd} 85.05625n {vdd} 85.24375n 0)
 raddr2 addr2_src addr2 50
-vaddr3 addr3_src 0 pwl(0 0 5.05625n 0 5.24375n {vdd} 25.05625n {vdd} 25.24375n 0 65.05625n 0 65.24375n {vdd})
+vaddr3 addr3_src 0 pwl(0 {vdd} 2.90625n {vdd} 3.09375n 0 5.05625n 0 5.24375n {vdd} 14.90625n {vdd} 15.09375n 0 22.90625n 0 23.09375n {vdd} 25.05625n {vdd} 25.24375n 0 34.90625n 0 35.09375n {vdd} 42.90625n {vdd} 43.09375n 0 45.05625n 0 45.24375n {vdd} 62.90625n {vdd} 63.09375n 0 65.05625n 0 65.24375n {vdd} 74.90625n {vdd} 75.09375n 0 82.90625n 0 83.09375n {vdd} 85.05625n {vdd} 85.24375n 0)
 raddr3 addr3_src addr3 50
-vaddr4 addr4_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 45.05625n 0 45.24375n {vdd} 65.05625n {vdd} 65.24375n 0 85.05625n 0 85.24375n {vdd})
+vaddr4 addr4_src 0 pwl(0 0 2.90625n 0 3.09375n {vdd} 5.05625n {vdd} 5.24375n 0 14.90625n 0 15.09375n {vdd} 22.90625n {vdd} 23.09375n 0 25.05625n 0 25.24375n {vdd} 42.90625n {vdd} 43.09375n 0 45.05625n 0 45.24375n {vdd} 54.90625n {vdd} 55.09375n 0 62.90625n 0 63.09375n {vdd} 65.05625n {vdd} 65.24375n 0 74.90625n 0 75.09375n {vdd} 82.90625n {vdd} 83.09375n 0 85.05625n 0 85.24375n {vdd})
 raddr4 addr4_src addr4 50
-vaddr5 addr5_src 0 pwl(0 0 5.05625n 0 5.24375n {vdd} 25.05625n {vdd} 25.24375n 0 45.05625n 0 45.24375n {vdd} 65.05625n {vdd} 65.24375n 0 85.05625n 0 85.24375n {vdd})
+vaddr5 addr5_src 0 pwl(0 {vdd} 2.90625n {vdd} 3.09375n 0 5.05625n 0 5.24375n {vdd} 14.90625n {vdd} 15.09375n 0 22.90625n 0 23.09375n {vdd} 25.05625n {vdd} 25.24375n 0 34.90625n 0 35.09375n {vdd} 42.90625n {vdd} 43.09375n 0 45.05625n 0 45.24375n {vdd} 54.90625n {vdd} 55.09375n 0 62.90625n 0 63.09375n {vdd} 65.05625n {vdd} 65.24375n 0 74.90625n 0 75.09375n {vdd} 82.90625n {vdd} 83.09375n 0 85.05625n 0 85.24375n {vdd})
 raddr5 addr5_src addr5 50
-vdin0 din0_src 0 pwl(0 0 5.05625n 0 5.24375n {vdd} 25.05625n {vdd} 25.24375n 0 45.05625n 0 45.24375n {vdd} 85.05625n {vdd} 85.24375n 0)
+vdin0 din0_src 0 pwl(0 {vdd} 2.90625n {vdd} 3.09375n 0 5.05625n 0 5.24375n {vdd} 14.90625n {vdd} 15.09375n 0 22.90625n 0 23.09375n {vdd} 25.05625n {vdd} 25.24375n 0 34.90625n 0 35.09375n {vdd} 42.90625n {vdd} 43.09375n 0 45.05625n 0 45.24375n {vdd} 54.90625n {vdd} 55.09375n 0 62.90625n 0 63.09375n {vdd} 65.05625n {vdd} 65.24375n 0 82.90625n 0 83.09375n {vdd} 85.05625n {vdd} 85.24375n 0)
 rdin0 din0_src din0 50
-vdin1 din1_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 45.05625n 0 45.24375n {vdd} 65.05625n {vdd} 65.24375n 0 85.05625n 0 85.24375n {vdd})
+vdin1 din1_src 0 pwl(0 0 2.90625n 0 3.09375n {vdd} 5.05625n {vdd} 5.24375n 0 14.90625n 0 15.09375n {vdd} 22.90625n {vdd} 23.09375n 0 25.05625n 0 25.24375n {vdd} 42.90625n {vdd} 43.09375n 0 45.05625n 0 45.24375n {vdd} 54.90625n {vdd} 55.09375n 0 62.90625n 0 63.09375n {vdd} 65.05625n {vdd} 65.24375n 0 74.90625n 0 75.09375n {vdd} 82.90625n {vdd} 83.09375n 0 85.05625n 0 85.24375n {vdd})
 rdin1 din1_src din1 50
-vdin2 din2_src 0 pwl(0 0 5.05625n 0 5.24375n {vdd} 45.05625n {vdd} 45.24375n 0 85.05625n 0 85.24375n {vdd})
+vdin2 din2_src 0 pwl(0 {vdd} 2.90625n {vdd} 3.09375n 0 5.05625n 0 5.24375n {vdd} 14.90625n {vdd} 15.09375n 0 22.90625n 0 23.09375n {vdd} 25.05625n {vdd} 25.24375n 0 42.90625n 0 43.09375n {vdd} 45.05625n {vdd} 45.24375n 0 54.90625n 0 55.09375n {vdd} 62.90625n {vdd} 63.09375n 0 65.05625n 0 65.24375n {vdd} 82.90625n {vdd} 83.09375n 0 85.05625n 0 85.24375n {vdd})
 rdin2 din2_src din2 50
-vdin3 din3_src 0 pwl(0 {vdd} 5.05625n {vdd} 5.24375n 0 25.05625n 0 25.24375n {vdd} 45.05625n {vdd} 45.24375n 0 65.05625n 0 65.24375n {vdd} 85.05625n {vdd} 85.24375n 0)
+vdin3 din3_src 0 pwl(0 0 2.90625n 0 3.09375n {vdd} 5.05625n {vdd} 5.24375n 0 14.90625n 0 15.09375n {vdd} 22.90625n {vdd} 23.09375n 0 25.05625n 0 25.24375n {vdd} 34.90625n {vdd} 35.09375n 0 42.90625n 0 43.09375n {vdd} 45.05625n {vdd} 45.24375n 0 54.90625n 0 55.09375n {vdd} 62.90625n {vdd} 63.09375n 0 65.05625n 0 65.24375n {vdd} 74.90625n {vdd} 75.09375n 0 82.90625n 0 83.09375n {vdd} 85.05625n {vdd} 85.24375n 0)
 rdin3 din3_src din3 50
 
-xdut clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
+* sense amplifier completion
+* each bit decides 190 to 220 ps after se at every corner, bit 3 last; even bits read one and odd
+* bits zero, and each pending line comes from a copy of the amplifier's nor2
+ese se_copy 0 se 0 1
+tdecide0 se_copy 0 decide0 0 z0=50 td=190p
+rdecide0 decide0 0 50
+tdecide1 se_copy 0 decide1 0 z0=50 td=200p
+rdecide1 decide1 0 50
+tdecide2 se_copy 0 decide2 0 z0=50 td=210p
+rdecide2 decide2 0 50
+tdecide3 se_copy 0 decide3 0 z0=50 td=220p
+rdecide3 decide3 0 50
+eone0 one0 0 decide0 0 1
+vzero0 zero0 0 0
+vone1 one1 0 0
+ezero1 zero1 0 decide1 0 1
+eone2 one2 0 decide2 0 1
+vzero2 zero2 0 0
+vone3 one3 0 0
+ezero3 zero3 0 decide3 0 1
+xpend0 one0 zero0 pending0 vdd 0 completion
+xpend1 one1 zero1 pending1 vdd 0 completion
+xpend2 one2 zero2 pending2 vdd 0 completion
+xpend3 one3 zero3 pending3 vdd 0 completion
+
+.subckt completion one zero pending vdd vss
+* the sense amplifier's completion nor2, at its sizes in sense_amp
+xn1 pending one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 pending zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp1 mid one vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 pending zero mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+xdut clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 pending0 pending1 pending2 pending3
 + a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3
-+ pch_b wl_en rd_en wr_en wen se le vdd 0 control
++ pch_b wl_en rd_en wr_en wen se le vdd_ctl 0 control
 xrow a2 a3 a4 a5 a2_b a3_b a4_b a5_b wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 xcol a0 a1 a0_b a1_b rd_en wr_en rsel_b0 rsel_b1 rsel_b2 rsel_b3
@@ -48,12 +84,13 @@ cpch pch_b 0 70f
 * se: 4 sense amplifier tails and resets, and wire; le: 4 hold latch gate pairs, and wire
 cse se 0 20f
 cle le 0 12f
-* wen: two nand inputs in each of 4 write drivers, and wire; d0 to d3: one write driver data input and wire each
+* wen: two nand inputs in each of 4 write drivers, and wire; d0 to d3: one write driver data input, 3.1 um of gate
 cwen wen 0 22f
-cd0 d0 0 10f
-cd1 d1 0 10f
-cd2 d2 0 10f
-cd3 d3 0 10f
+cd0 d0 0 5f
+cd1 d1 0 5f
+cd2 d2 0 5f
+cd3 d3 0 5f
+
 * read selects: eight 1 um pmos read-leg gates; write selects: eight 1 um nmos write-leg gates
 crsel0 rsel_b0 0 8f
 crsel1 rsel_b1 0 8f
@@ -81,27 +118,28 @@ cwl13 wl13 0 42f
 cwl14 wl14 0 42f
 cwl15 wl15 0 42f
 
-* latch presets, first cycle's inputs
-.ic v(xdut.xcs.q)={vdd} v(xdut.xcs.qb)=0 v(xdut.xwe.q)={vdd} v(xdut.xwe.qb)=0
-.ic v(xdut.xaddr0.q)={vdd} v(xdut.xaddr0.qb)=0 v(xdut.xaddr1.q)=0 v(xdut.xaddr1.qb)={vdd}
-.ic v(xdut.xaddr2.q)={vdd} v(xdut.xaddr2.qb)=0 v(xdut.xaddr3.q)=0 v(xdut.xaddr3.qb)={vdd}
-.ic v(xdut.xaddr4.q)={vdd} v(xdut.xaddr4.qb)=0 v(xdut.xaddr5.q)=0 v(xdut.xaddr5.qb)={vdd}
-.ic v(xdut.xdin0.q)=0 v(xdut.xdin0.qb)={vdd} v(xdut.xdin1.q)={vdd} v(xdut.xdin1.qb)=0
-.ic v(xdut.xdin2.q)=0 v(xdut.xdin2.qb)={vdd} v(xdut.xdin3.q)={vdd} v(xdut.xdin3.qb)=0
+* latch presets: transparent on the inverse of the first cycle's inputs, as the pins start
+.ic v(xdut.xcs.q)=0 v(xdut.xcs.qb)={vdd} v(xdut.xwe.q)=0 v(xdut.xwe.qb)={vdd}
+.ic v(xdut.xaddr0.q)=0 v(xdut.xaddr0.qb)={vdd} v(xdut.xaddr1.q)={vdd} v(xdut.xaddr1.qb)=0
+.ic v(xdut.xaddr2.q)=0 v(xdut.xaddr2.qb)={vdd} v(xdut.xaddr3.q)={vdd} v(xdut.xaddr3.qb)=0
+.ic v(xdut.xaddr4.q)=0 v(xdut.xaddr4.qb)={vdd} v(xdut.xaddr5.q)={vdd} v(xdut.xaddr5.qb)=0
+.ic v(xdut.xdin0.q)={vdd} v(xdut.xdin0.qb)=0 v(xdut.xdin1.q)=0 v(xdut.xdin1.qb)={vdd}
+.ic v(xdut.xdin2.q)={vdd} v(xdut.xdin2.qb)=0 v(xdut.xdin3.q)=0 v(xdut.xdin3.qb)={vdd}
 
-* flop second stages at the inverse, so that every line moves at the first edge
-.ic v(xdut.xwe.hold)=0 v(xdut.xwe.hold_b)={vdd}
-.ic v(xdut.xaddr0.hold)=0 v(xdut.xaddr0.hold_b)={vdd} v(xdut.xaddr1.hold)={vdd} v(xdut.xaddr1.hold_b)=0
-.ic v(xdut.xaddr2.hold)=0 v(xdut.xaddr2.hold_b)={vdd} v(xdut.xaddr3.hold)={vdd} v(xdut.xaddr3.hold_b)=0
-.ic v(xdut.xaddr4.hold)=0 v(xdut.xaddr4.hold_b)={vdd} v(xdut.xaddr5.hold)={vdd} v(xdut.xaddr5.hold_b)=0
-.ic v(xdut.xdin0.hold)={vdd} v(xdut.xdin0.hold_b)=0 v(xdut.xdin1.hold)=0 v(xdut.xdin1.hold_b)={vdd}
-.ic v(xdut.xdin2.hold)={vdd} v(xdut.xdin2.hold_b)=0 v(xdut.xdin3.hold)=0 v(xdut.xdin3.hold_b)={vdd}
+* flop second stages at the inverse as well, so that every line moves at the first edge
+.ic v(xdut.xwe.hold)=0 v(xdut.xwe.hold_b)={vdd} v(xdut.xaddr0.hold)=0 v(xdut.xaddr0.hold_b)={vdd}
+.ic v(xdut.xaddr1.hold)={vdd} v(xdut.xaddr1.hold_b)=0 v(xdut.xaddr2.hold)=0 v(xdut.xaddr2.hold_b)={vdd}
+.ic v(xdut.xaddr3.hold)={vdd} v(xdut.xaddr3.hold_b)=0 v(xdut.xaddr4.hold)=0 v(xdut.xaddr4.hold_b)={vdd}
+.ic v(xdut.xaddr5.hold)={vdd} v(xdut.xaddr5.hold_b)=0 v(xdut.xdin0.hold)={vdd} v(xdut.xdin0.hold_b)=0
+.ic v(xdut.xdin1.hold)=0 v(xdut.xdin1.hold_b)={vdd} v(xdut.xdin2.hold)={vdd} v(xdut.xdin2.hold_b)=0
+.ic v(xdut.xdin3.hold)=0 v(xdut.xdin3.hold_b)={vdd}
 
-.save v(vdd) v(clk) v(pch_b) v(wl_en) v(rd_en) v(wr_en) v(wen) v(se) v(le)
+.save v(vdd) i(vctl) v(clk) v(pch_b) v(wl_en) v(rd_en) v(wr_en) v(wen) v(se) v(le)
 .save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 .save v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .save v(rsel_b0) v(rsel_b1) v(rsel_b2) v(rsel_b3) v(wsel0) v(wsel1) v(wsel2) v(wsel3)
-.save v(xdut.open) v(xdut.busy)
+.save v(xdut.open) v(xdut.busy) v(xdut.replica) v(xdut.access)
+.save v(one0) v(one2) v(zero1) v(zero3) v(pending0) v(pending1) v(pending2) v(pending3)
 .save v(cs) v(we) v(addr0) v(addr1) v(addr2) v(addr3) v(addr4) v(addr5)
 .save v(din0) v(din1) v(din2) v(din3)
 .save v(xdut.xcs.q) v(xdut.xwe.q) v(xdut.xaddr0.q) v(xdut.xaddr1.q) v(xdut.xaddr2.q)
@@ -120,7 +158,7 @@ cwl15 wl15 0 42f
 
 * without minbreak, ngspice stops with a time step too small at the second clk edge
 .option minbreak=1e-14
-.tran 5p 100n 0 20p
+.tran 5p 103n 0 20p
 
 .control
 set num_threads=1
@@ -190,8 +228,9 @@ foreach edge 5e-9 25e-9 45e-9 65e-9 85e-9
   end
 end
 
-* flop outputs settled on the presented values when wl_en starts to rise; the cs-low cycle has no
-* wl_en and is checked 2 ns after its edge
+* lines at the decoder inputs in each access: the last crossing of half, against wl_en at 10 %,
+* so that a line still moving after wl_en gives a negative lead; a line that never arrives counts
+* from the end of the window, and the data lines move only in writes
 let input_lead_ps = 1e6
 let we_l = v(xdut.we_l)
 let we_lb = v(xdut.we_lb)
@@ -207,31 +246,63 @@ foreach index 0 1 2 3
   let d{$index} = v(d{$index})
   let want_d{$index} = v(din{$index})
 end
-foreach edge 5e-9 25e-9 45e-9 65e-9 85e-9
+let replica_lead_ps = 1e6
+foreach edge 5e-9 25e-9 65e-9 85e-9
   let before = $edge - 0.2e-9
   let start = $edge - 1e-9
-  let check = $edge + 2e-9
+  let stop = $edge + 3e-9
   let tenable = -1
+  let treplica = -1
   meas tran tenable when v(wl_en)=tenth rise=1 td=$&start > /dev/null
-  if tenable > start & tenable < check
-    let check = tenable
+  meas tran treplica when v(xdut.replica)=half fall=1 td=$&start > /dev/null
+  if tenable < start | tenable > stop | treplica < start
+    let preset_ok = 0
   end
-  foreach line we_l we_lb a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3
+  let lead = (tenable - treplica)*1e12
+  if lead < replica_lead_ps
+    let replica_lead_ps = lead
+  end
+  set lines = ( we_l we_lb a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b )
+  if $edge = 5e-9 | $edge = 65e-9
+    set lines = ( $lines d0 d1 d2 d3 )
+  end
+  foreach line $lines
     let vin = -10
     let vline = -10
+    let peak = -10
+    let dip = 10
     meas tran vin find want_$line at=$&before > /dev/null
-    meas tran vline find $line at=$&check > /dev/null
-    if abs(vline - supply*(vin gt half)) > tenth | vin < -1
+    meas tran vline find $line at=$&stop > /dev/null
+    meas tran peak max $line from=$&start to=$&stop > /dev/null
+    meas tran dip min $line from=$&start to=$&stop > /dev/null
+    let want = supply*(vin gt half)
+    if abs(vline - want) > tenth | vin < -1
       let hold_ok = 0
+      let tline = stop
+    else
+      let tline = start
     end
-    * last time on the wrong side of half before the check
-    let wrong = (time gt start)*(time lt check)*(abs($line - supply*(vin gt half)) gt half)
-    let tline = vecmax(time*wrong)
-    if tline > start & tenable > start & tenable < $edge + 2e-9
-      let lead = (tenable - tline)*1e12
-      if lead < input_lead_ps
-        let input_lead_ps = lead
-      end
+    if peak > half & dip < half
+      meas tran tline when $line=half cross=last from=$&start to=$&stop > /dev/null
+    end
+    let lead = (tenable - tline)*1e12
+    if lead < input_lead_ps
+      let input_lead_ps = lead
+    end
+  end
+end
+
+* the data lines keep the last write's values through each read
+foreach edge 25e-9 85e-9
+  let from = $edge - 0.5e-9
+  let to = $edge + 9e-9
+  foreach line d0 d1 d2 d3
+    let vline = -10
+    meas tran vline find $line at=$&from > /dev/null
+    meas tran peak max $line from=$&from to=$&to > /dev/null
+    meas tran dip min $line from=$&from to=$&to > /dev/null
+    if vline < -1 | abs(peak - vline) > tenth | abs(dip - vline) > tenth
+      let hold_ok = 0
     end
   end
 end
@@ -417,10 +488,82 @@ foreach node rsel_b0 rsel_b1 rsel_b2 rsel_b3
     let cslow_quiet = 0
   end
 end
+* the flops keep the last access's values through the cycle
+foreach line we_l we_lb a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3
+  meas tran vline find $line at=44.5e-9 > /dev/null
+  meas tran peak max $line from=44.5e-9 to=64.5e-9 > /dev/null
+  meas tran dip min $line from=44.5e-9 to=64.5e-9 > /dev/null
+  if abs(peak - vline) > tenth | abs(dip - vline) > tenth
+    let cslow_quiet = 0
+  end
+end
 meas tran peak max v(xdut.open) from=45.15e-9 to=55e-9 > /dev/null
 if peak > tenth
   let cslow_quiet = 0
 end
+
+* hold latch enable after the last bit has decided: one or zero past 90 %, and le at 10 %
+let le_after_decision_ps = 1e6
+let le_after_pending_ps = 1e6
+foreach edge 25e-9 85e-9
+  let start = $edge - 1e-9
+  let tdecided = 0
+  let tpending = 0
+  foreach node one0 zero1 one2 zero3
+    let tnode = -1
+    meas tran tnode when v($node)=ninety rise=1 td=$&start > /dev/null
+    if tnode < start
+      let preset_ok = 0
+    end
+    let tdecided = (tdecided + tnode + abs(tdecided - tnode))/2
+  end
+  foreach node pending0 pending1 pending2 pending3
+    let tnode = -1
+    meas tran tnode when v($node)=half fall=1 td=$&start > /dev/null
+    if tnode < start
+      let preset_ok = 0
+    end
+    let tpending = (tpending + tnode + abs(tpending - tnode))/2
+  end
+  let tle = -1
+  meas tran tle when v(le)=tenth rise=1 td=$&start > /dev/null
+  if tle < start
+    let preset_ok = 0
+  end
+  let lead = (tle - tdecided)*1e12
+  if lead < le_after_decision_ps
+    let le_after_decision_ps = lead
+  end
+  let lead = (tle - tpending)*1e12
+  if lead < le_after_pending_ps
+    let le_after_pending_ps = lead
+  end
+end
+
+* the control's own supply energy in each cycle, from 2.5 ns before its edge
+let write_pj = 0
+let read_pj = 0
+let cslow_pj = 0
+foreach edge 5e-9 25e-9 45e-9 65e-9 85e-9
+  let from = $edge - 2.5e-9
+  let to = $edge + 17.5e-9
+  let charge = -1
+  meas tran charge integ i(vctl) from=$&from to=$&to > /dev/null
+  if charge < 0
+    let preset_ok = 0
+  end
+  let energy = charge*supply*1e12
+  if $edge = 5e-9 | $edge = 65e-9
+    let write_pj = write_pj + energy/2
+  end
+  if $edge = 25e-9 | $edge = 85e-9
+    let read_pj = read_pj + energy/2
+  end
+  if $edge = 45e-9
+    let cslow_pj = energy
+  end
+end
+let access_pj = (write_pj + read_pj)/2
 
 * unselected wordlines; rows 5, 10, 12 and 3 only outside their own accesses
 let wrong_peak = 0
@@ -456,6 +599,13 @@ if preset_ok < 1
   let hold_ok = 0
   let input_lead_ps = -1
   let wrong_row_max_mv = 10000
+  let replica_lead_ps = -1
+  let le_after_decision_ps = -1
+  let le_after_pending_ps = -1
+  let write_pj = 1000
+  let read_pj = 1000
+  let access_pj = 1000
+  let cslow_pj = 1000
 end
 
 echo "preset_ok = $&preset_ok"
@@ -471,5 +621,12 @@ echo "cslow_quiet = $&cslow_quiet"
 echo "hold_ok = $&hold_ok"
 echo "input_lead_ps = $&input_lead_ps"
 echo "wrong_row_max_mv = $&wrong_row_max_mv"
+echo "replica_lead_ps = $&replica_lead_ps"
+echo "le_after_decision_ps = $&le_after_decision_ps"
+echo "le_after_pending_ps = $&le_after_pending_ps"
+echo "write_pj = $&write_pj"
+echo "read_pj = $&read_pj"
+echo "access_pj = $&access_pj"
+echo "cslow_pj = $&cslow_pj"
 .endc
 .end
