@@ -468,5 +468,9 @@ echo "bad_presets = $&bad_presets"
 let high_mv = high_first * 1000
 echo "high_mv = $&high_mv"
 echo "droop_mv_per_ns = $&droop_mv_per_ns"
+meas tran high_b_first find v(rblb0) at=2n
+meas tran high_b_last find v(rblb0) at=22n
+let droop_b_mv_per_ns = (high_b_first - high_b_last) * 1000 / 20
+echo "droop_b_mv_per_ns = $&droop_b_mv_per_ns"
 .endc
 .end

@@ -6,9 +6,10 @@ import numpy as np
 import pytest
 
 from girb import stimulus
-from girb.model import (Bench, ModelError, access_time, collect, delay_for, droop_at, error_pct, fail_log10,
-                        failure_curve, margin_sigma, mismatch_header, model, noise_header, offset_sigma, read_timing,
-                        read_waves, split_at, target_margin, upper_tail)
+from girb.model import (READ_NAMES, STAGE_WAVES, Bench, ModelError, access_time, collect, delay_for, droop_at,
+                        error_pct, fail_log10, failure_curve, margin_sigma, mismatch_header, model, noise_header,
+                        offset_sigma, opposing_offset, read_stages, read_timing, read_waves, split_at, target_margin,
+                        upper_tail, worst_curve, worst_error, worst_margin)
 from girb.sense import SampleError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,6 +44,35 @@ def test_margin_takes_the_droop_off_the_split():
     assert margin_sigma(20, 800, 30, 40) == pytest.approx(-15.6)
     with pytest.raises(ModelError):
         margin_sigma(800, 20, 0, 0)
+
+
+def test_each_polarity_takes_the_offset_mean_its_way():
+    assert opposing_offset(10.0, 1) == 10.0
+    assert opposing_offset(10.0, 0) == -10.0
+    assert opposing_offset(-10.0, 0) == 10.0
+    assert margin_sigma(300, 6, 30, 40, opposing_offset(10.0, 1)) == pytest.approx(284 / 50)
+    assert margin_sigma(300, 6, 30, 40, opposing_offset(10.0, 0)) == pytest.approx(304 / 50)
+    with pytest.raises(ModelError):
+        opposing_offset(10.0, 2)
+
+
+def test_the_worse_polarity_sets_the_margin_and_the_error():
+    assert worst_margin({1: 3.0, 0: 7.0}) == 3.0
+    assert worst_margin({1: 7.0, 0: 3.0}) == 3.0
+    assert worst_error({1: 2.0, 0: 9.0}) == 9.0
+    assert worst_error({1: 9.0, 0: 2.0}) == 9.0
+    with pytest.raises(ModelError):
+        worst_margin({1: 3.0})
+    with pytest.raises(ModelError):
+        worst_error({0: 2.0, 2: 1.0})
+
+
+def test_worst_curve_takes_the_lesser_margin_at_each_delay():
+    delays = np.arange(0, 0.5, 0.1)
+    delays, margins, logs = worst_curve([(delays, np.array([1.0, 3.0, 5.0, 7.0, 9.0])),
+                                         (delays[:4], np.array([2.0, 2.0, 6.0, 6.0]))])
+    assert list(margins) == [1.0, 2.0, 5.0, 6.0]
+    assert len(delays) == len(logs) == 4
 
 
 def test_droop_grows_with_the_delay_and_never_helps():
@@ -116,15 +146,24 @@ def ramp(time, middle, edge, high=1.8):
     return np.clip((time - middle) / edge + 0.5, 0, 1) * high
 
 
-def synthetic_read(folder, dout_rises=True):
+def synthetic_read(folder, dout_rises=True, value=1, dout_ns=2.1):
     """clk at 5 ns, wordline 0.8 ns and se 1.4 ns later with 0.2 ns edges, le at 1.6 ns, a split of
-    0.5 mV/ps from the wordline, dout at 2.1 ns."""
+    0.5 mV/ps from the wordline, the decision 0.2 ns after se, hold_b 0.2 ns later, and dout at dout_ns,
+    rising for a read of 1 and falling for a read of 0; dout_rises False leaves dout where it started."""
     time = np.arange(0, 10.0001, 0.01)
-    rblb = 1.8 - np.clip(0.5 * (time - 5.8), 0, 1.8)
-    dout = ramp(time, 7.1, 0.2) if dout_rises else np.zeros_like(time)
+    falling = 1.8 - np.clip(0.5 * (time - 5.8), 0, 1.8)
+    high = np.full_like(time, 1.8)
+    rbl, rblb = (high, falling) if value else (falling, high)
+    moved = ramp(time, 5 + dout_ns, 0.2) if dout_rises else np.zeros_like(time)
+    dout = moved if value else 1.8 - moved
     waves = [time * 1e-9, ramp(time, 5.0, 0.2), ramp(time, 5.8, 0.2), ramp(time, 6.4, 0.2), ramp(time, 6.6, 0.2),
-             np.full_like(time, 1.8), rblb, dout]
-    np.savetxt(folder / "model_read.txt", np.column_stack(waves))
+             rbl, rblb, dout]
+    np.savetxt(folder / f"{READ_NAMES[value]}.txt", np.column_stack(waves))
+    decision = ramp(time, 6.6, 0.1)
+    held = ramp(time, 6.8, 0.1)
+    stages = [time * 1e-9, decision if value else 0 * time, 0 * time if value else decision,
+              held if value else 1.8 - held, 1.8 - held if value else held]
+    np.savetxt(folder / f"{READ_NAMES[value]}_stages.txt", np.column_stack(stages))
 
 
 def test_read_timing_of_a_known_read(tmp_path):
@@ -144,6 +183,35 @@ def test_a_read_whose_dout_never_rises_fails(tmp_path):
         read_timing(read_waves(tmp_path / "model_read.txt"), 1.8, True)
 
 
+def test_read_of_zero_takes_the_other_line_and_the_falling_dout(tmp_path):
+    synthetic_read(tmp_path, value=0)
+    timing = read_timing(read_waves(tmp_path / "model_read_zero.txt"), 1.8, True, 0)
+    assert timing["access_read_ns"] == pytest.approx(2.1, abs=1e-6)
+    assert split_at(timing["time_ns"], timing["split_mv"], timing["t_se_ns"]) == pytest.approx(300.0, abs=1e-3)
+    assert split_at(timing["time_ns"], timing["high_mv"], timing["t_se_ns"]) == pytest.approx(1800.0)
+    with pytest.raises(ModelError):
+        read_timing(read_waves(tmp_path / "model_read_zero.txt"), 1.8, True, 1)
+
+
+@pytest.mark.parametrize("value", [1, 0])
+def test_stages_of_a_known_read(tmp_path, value):
+    synthetic_read(tmp_path, value=value)
+    timing = read_timing(read_waves(tmp_path / f"{READ_NAMES[value]}.txt"), 1.8, True, value)
+    stages = read_stages(read_waves(tmp_path / f"{READ_NAMES[value]}_stages.txt", STAGE_WAVES), timing, 1.8, value)
+    assert stages["sense_ns"] == pytest.approx(0.2, abs=1e-6)
+    assert stages["latch_ns"] == pytest.approx(0.2, abs=1e-6)
+    assert stages["buffer_ns"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_stages_where_hold_b_never_moves_fail(tmp_path):
+    synthetic_read(tmp_path, value=0)
+    timing = read_timing(read_waves(tmp_path / "model_read_zero.txt"), 1.8, True, 0)
+    stages = read_waves(tmp_path / "model_read_zero_stages.txt", STAGE_WAVES)
+    stages["hold_b"] = np.zeros_like(stages["hold_b"])
+    with pytest.raises(ModelError):
+        read_stages(stages, timing, 1.8, 0)
+
+
 def test_garbled_or_missing_waveforms_fail(tmp_path):
     (tmp_path / "short.txt").write_text("1 2 3\n4 5 6\n")
     (tmp_path / "text.txt").write_text("0 1 2 3 4 5 6 x\n" * 20)
@@ -155,24 +223,27 @@ def test_garbled_or_missing_waveforms_fail(tmp_path):
 # the whole model on known block figures
 
 class KnownBench:
-    def __init__(self, folder, offsets_uv, noise_uv=0.0):
+    def __init__(self, folder, offsets_uv, noise_uv=0.0, dout_ns=None, t_out_ns=None):
         self.folder = folder
         self.offsets_uv = offsets_uv
         self.noise_uv = noise_uv
+        self.dout_ns = dout_ns or {1: 2.1, 0: 2.1}
+        self.t_out_ns = t_out_ns or {1: 0.3, 0: 0.3}
 
-    def read(self):
-        synthetic_read(self.folder)
+    def read(self, value=1):
+        synthetic_read(self.folder, value=value, dout_ns=self.dout_ns[value])
         return {"bad_presets": 0, "read_ok": 1}
 
     def droop(self, unselected_q):
-        return {"bad_presets": 0, "high_mv": 1800, "droop_mv_per_ns": 12.5 if unselected_q == 0 else 2.5}
+        rbl, rblb = (12.5, 2.5) if unselected_q == 0 else (2.5, 12.5)
+        return {"bad_presets": 0, "high_mv": 1800, "droop_mv_per_ns": rbl, "droop_b_mv_per_ns": rblb}
 
     def offset(self, seed, common_mv):
         return {"bad_presets": 0, "offset_uv": self.offsets_uv[seed]}
 
-    def sense(self, index, high_mv, split_mv, se_edge_ns, le_delay_ns):
+    def sense(self, index, high_mv, split_mv, se_edge_ns, le_delay_ns, value=1):
         assert le_delay_ns == pytest.approx(0.2, abs=1e-6)
-        return {"bad_presets": 0, "resolved": 1, "t_sense_ns": 0.2, "t_out_ns": 0.3}
+        return {"bad_presets": 0, "resolved": 1, "t_sense_ns": 0.2, "t_out_ns": self.t_out_ns[value]}
 
     def noise(self, common_mv, f_low, f_high):
         return {"balance_mv": 0.0, "sense_drop_mv": 9.0, "noise_uv": self.noise_uv}
@@ -196,6 +267,34 @@ def test_model_adds_the_noise_to_the_offset(tmp_path):
     result, _ = model(KnownBench(tmp_path, {1: 15000.0, 2: -15000.0}, noise_uv=30000.0), 1.8, seeds=(1, 2))
     spread = math.hypot(math.sqrt(450), 30)
     assert result["margin_sigma"] == pytest.approx((300 - 6) / spread, abs=1e-4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_takes_the_offset_mean_against_each_polarity(tmp_path, sign):
+    offsets = {1: sign * 30000.0, 2: sign * 10000.0}
+    result, _ = model(KnownBench(tmp_path, offsets), 1.8, seeds=(1, 2))
+    sigma = math.sqrt(200)
+    against, helped = (300 - 6 - 20) / sigma, (300 - 6 + 20) / sigma
+    assert result["offset_mean_mv"] == pytest.approx(sign * 20.0)
+    assert result["margin_one_sigma"] == pytest.approx(against if sign > 0 else helped, abs=1e-4)
+    assert result["margin_zero_sigma"] == pytest.approx(helped if sign > 0 else against, abs=1e-4)
+    assert result["margin_sigma"] == pytest.approx(against, abs=1e-4)
+
+
+@pytest.mark.parametrize("slow", [1, 0])
+def test_model_reports_both_accesses_and_the_worse_error(tmp_path, slow):
+    fast = 1 - slow
+    bench = KnownBench(tmp_path, {1: 20000.0, 2: -20000.0}, dout_ns={slow: 2.5, fast: 2.1},
+                       t_out_ns={slow: 0.6, fast: 0.3})
+    result, _ = model(bench, 1.8, seeds=(1, 2))
+    names = {1: "one", 0: "zero"}
+    assert result[f"access_{names[slow]}_ns"] == pytest.approx(2.2, abs=1e-6)
+    assert result[f"access_{names[fast]}_ns"] == pytest.approx(1.9, abs=1e-6)
+    assert result[f"access_read_{names[slow]}_ns"] == pytest.approx(2.5, abs=1e-6)
+    assert result[f"access_read_{names[fast]}_ns"] == pytest.approx(2.1, abs=1e-6)
+    assert result["access_error_pct"] == pytest.approx(12.0, abs=1e-4)
+    assert result["access_model_ns"] == pytest.approx(2.2, abs=1e-6)
+    assert result[f"read_buffer_{names[slow]}_ns"] == pytest.approx(0.7, abs=1e-6)
 
 
 def test_model_refuses_tied_seeds(tmp_path):
@@ -257,6 +356,7 @@ def test_two_seeds_give_two_offsets_and_no_mismatch_gives_one(tmp_path, monkeypa
 
 @pytest.mark.parametrize("path, text", [
     ("benches/model_read.sp", stimulus.model_read_deck),
+    ("benches/model_read_zero.sp", lambda: stimulus.model_read_deck(0)),
     ("benches/model_droop.sp", stimulus.model_droop_deck),
     ("benches/model_offset.sp", stimulus.model_offset_deck),
     ("benches/model_sense.sp", stimulus.model_sense_deck),
