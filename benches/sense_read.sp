@@ -395,7 +395,7 @@ save v(xdut.xctl.xaddr4.hold_b) v(xdut.xctl.xaddr5.q) v(xdut.xctl.xaddr5.qb) v(x
 save v(xdut.xctl.xdin0.hold_b) v(xdut.xctl.xdin1.q) v(xdut.xctl.xdin1.qb) v(xdut.xctl.xdin1.hold) v(xdut.xctl.xdin1.hold_b) v(xdut.xctl.xdin2.q) v(xdut.xctl.xdin2.qb) v(xdut.xctl.xdin2.hold)
 save v(xdut.xctl.xdin2.hold_b) v(xdut.xctl.xdin3.q) v(xdut.xctl.xdin3.qb) v(xdut.xctl.xdin3.hold) v(xdut.xctl.xdin3.hold_b) v(xdut.xslice0.xsa_hold) v(xdut.xslice0.xsa_hold_b) v(xdut.xsa1.hold)
 save v(xdut.xsa1.hold_b) v(xdut.xsa2.hold) v(xdut.xsa2.hold_b) v(xdut.xsa3.hold) v(xdut.xsa3.hold_b)
-tran 25p 9.5n 0 1n
+tran 25p 11n 0 1n
 let bad_presets = 0
 meas tran level find v(xdut.xslice0.xcol_q0) at=2.5n
 let bad_presets = bad_presets + (abs(level) gt 0.1) * (abs(level - vdd_v) gt 0.1)
@@ -812,13 +812,13 @@ let bad_presets = bad_presets + (abs(level) gt 0.1) * (abs(level - vdd_v) gt 0.1
 meas tran rbl_se find v(xdut.rbl0) when v(xdut.se)=half rise=1
 meas tran rblb_se find v(xdut.rblb0) when v(xdut.se)=half rise=1
 let read_ok = 1
-meas tran level find v(dout0) at=9.4n
+meas tran level find v(dout0) at=10.9n
 let read_ok = read_ok * ((level gt half) eq 1)
-meas tran level find v(dout1) at=9.4n
+meas tran level find v(dout1) at=10.9n
 let read_ok = read_ok * ((level gt half) eq 1)
-meas tran level find v(dout2) at=9.4n
+meas tran level find v(dout2) at=10.9n
 let read_ok = read_ok * ((level gt half) eq 1)
-meas tran level find v(dout3) at=9.4n
+meas tran level find v(dout3) at=10.9n
 let read_ok = read_ok * ((level gt half) eq 1)
 let split_mv = (rbl_se - rblb_se)*1000
 let common_mv = (rbl_se + rblb_se)*500

@@ -1,4 +1,5 @@
-"""Scores a macro bench run: correct bits, clock-to-data access, energy per access and the split at se."""
+"""Scores a macro bench run: correct bits, clock-to-data access, energy per access and per idle cycle, the split
+at se and the hold latch enable after the decision."""
 
 import os
 import sys
@@ -11,8 +12,9 @@ from girb.stimulus import PERIOD_NS, SETUP_NS, checkpoints, cycles, edge_ns, exp
 
 RAIL_TOLERANCE = 0.1
 CHARGE_FARAD = 1e-9
-COLUMNS = ["time", "clk", "charge", "vdd", "se"] + [f"dout{b}" for b in range(BITS)]
+COLUMNS = ["time", "clk", "charge", "vdd", "se", "le"] + [f"dout{b}" for b in range(BITS)]
 COLUMNS += [f"rbl{b}" for b in range(BITS)] + [f"rblb{b}" for b in range(BITS)]
+COLUMNS += [f"one{b}" for b in range(BITS)] + [f"zero{b}" for b in range(BITS)]
 
 
 class BenchError(Exception):
@@ -54,6 +56,38 @@ def crossings(time, wave, level):
 
 def value_at(time, wave, when):
     return float(np.interp(when, time, wave))
+
+
+def decision_lead(time, waves, clock, stop, vdd):
+    """Time from the last bit's decision (one or zero past 90 % of vdd) to le at 10 %, in ns, for the read
+    whose clock edge is at `clock`; None when a bit never decides or le never rises."""
+    decided = []
+    for bit in range(BITS):
+        first = []
+        for node in ("one", "zero"):
+            edges, sense = crossings(time, waves[f"{node}{bit}"], 0.9 * vdd)
+            edges = edges[(sense > 0) & (edges > clock) & (edges < stop)]
+            if len(edges):
+                first.append(edges[0])
+        if not first:
+            return None
+        decided.append(min(first))
+    edges, sense = crossings(time, waves["le"], 0.1 * vdd)
+    edges = edges[(sense > 0) & (edges > clock) & (edges < stop)]
+    if not len(edges):
+        return None
+    return edges[0] - max(decided)
+
+
+def cycle_energy(time_s, charge, vdd, indices):
+    """Mean supply energy of the given cycles in pJ, each from just before its setup window to the same
+    point of the next cycle."""
+    total = 0.0
+    for index in indices:
+        begin = (edge_ns(index) - SETUP_NS - 0.5) * 1e-9
+        end = begin + PERIOD_NS * 1e-9
+        total += np.interp(end, time_s, charge) - np.interp(begin, time_s, charge)
+    return vdd * total * CHARGE_FARAD / len(indices) * 1e12
 
 
 def off_rail(levels, vdd):
@@ -99,6 +133,8 @@ def score(waves, levels):
     stray_transitions = 0
     access = []
     splits = []
+    leads = []
+    undecided = 0
     for index, cycle in enumerate(sequence):
         start, stop = edge_ns(index), edge_ns(index) + PERIOD_NS
         nearby = clock_rises[np.abs(clock_rises - start) < 1.0]
@@ -123,32 +159,34 @@ def score(waves, levels):
             if len(fire) == 1:
                 splits += [abs(value_at(time, waves[f"rbl{b}"], fire[0]) - value_at(time, waves[f"rblb{b}"], fire[0]))
                            for b in range(BITS)]
+            lead = decision_lead(time, waves, clock, stop, vdd)
+            if lead is None:
+                undecided += 1
+            else:
+                leads.append(lead)
 
     reads = sum(cycle.kind == "read" for cycle in sequence)
     if transitions != reads * BITS or stray_transitions or cells_wrong:
         correct = 0
 
-    charge = 0.0
-    accesses = 0
-    for index, cycle in enumerate(sequence):
-        if cycle.kind == "idle":
-            continue
-        begin = (edge_ns(index) - SETUP_NS - 0.5) * 1e-9
-        end = begin + PERIOD_NS * 1e-9
-        charge += np.interp(end, time_s, waves["charge"]) - np.interp(begin, time_s, waves["charge"])
-        accesses += 1
-
+    accesses = [index for index, cycle in enumerate(sequence) if cycle.kind != "idle"]
+    idles = [index for index, cycle in enumerate(sequence) if cycle.kind == "idle"]
     figures = {
         "bits_ok": correct,
         "dout_transitions": transitions,
         "stray_transitions": stray_transitions,
         "wrong_cells": cells_wrong,
-        "energy_pj": vdd * charge * CHARGE_FARAD / accesses * 1e12,
+        "energy_pj": cycle_energy(time_s, waves["charge"], vdd, accesses),
+        "idle_pj": cycle_energy(time_s, waves["charge"], vdd, idles),
+        "undecided_reads": undecided,
     }
     if access:
         figures["access_ns"] = max(access)
     if splits:
         figures["split_mv"] = min(splits) * 1e3
+    # a read with no decision or no le edge leaves the figure out, so that its row fails
+    if leads and not undecided:
+        figures["le_after_decision_ps"] = min(leads) * 1e3
     return figures
 
 

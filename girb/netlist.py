@@ -97,6 +97,11 @@ def hold_nodes(bit):
     return f"xslice{bit}.xsa_hold", f"xslice{bit}.xsa_hold_b"
 
 
+def decision_nodes(bit):
+    """The sense amplifier's decision nodes (one, zero) of one bit, inside girb_core."""
+    return f"xslice{bit}.xsa_one", f"xslice{bit}.xsa_zero"
+
+
 def periphery_lines():
     address = " ".join(f"addr{i}" for i in range(6))
     data_in = " ".join(f"din{i}" for i in range(BITS))

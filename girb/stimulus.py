@@ -4,8 +4,8 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from girb.netlist import (BITS, MUX, ROWS, bit_lines, bit_row_lines, cell_nodes, hold_nodes, pending, periphery_lines, ports,
-                          row_cell_nodes)
+from girb.netlist import (BITS, MUX, ROWS, bit_lines, bit_row_lines, cell_nodes, decision_nodes, hold_nodes, pending,
+                          periphery_lines, ports, row_cell_nodes)
 
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 5.0
@@ -221,8 +221,10 @@ def deck():
 
     lines += ["", "* presets", *preset_lines(presets), ".ic v(charge)=0"]
 
-    probes = ["clk", "charge", "vdd", "xdut.xcore.se"] + [f"dout{b}" for b in range(BITS)]
+    probes = ["clk", "charge", "vdd", "xdut.xcore.se", "xdut.xcore.le"] + [f"dout{b}" for b in range(BITS)]
     probes += [f"xdut.xcore.rbl{b}" for b in range(BITS)] + [f"xdut.xcore.rblb{b}" for b in range(BITS)]
+    probes += [f"xdut.xcore.{decision_nodes(b)[0]}" for b in range(BITS)]
+    probes += [f"xdut.xcore.{decision_nodes(b)[1]}" for b in range(BITS)]
     lines += [
         "",
         f".save {' '.join(f'v({p})' for p in probes)}",
@@ -257,38 +259,44 @@ def rail_check(presets, index, supply="v(vdd)"):
 
 
 def standby_deck():
-    """Array standby: clk and cs low, every wordline low, bitlines precharged; the array supply
-    alone is measured, the periphery has its own."""
+    """Standby: clk and cs low, every wordline low, bitlines precharged. The array pin and the periphery
+    pin are measured apart, and the macro is their sum; the dout loads have the bench's own supply."""
     sequence = cycles()
     presets = storage_nodes(prefix="xdut.") + periphery_nodes(sequence, prefix="xdut.")
     pins = sequence[0].pins
     pins["cs"] = 0
     stop_ns = STANDBY_SETTLE_NS + STANDBY_WINDOW_NS
     lines = [
-        "girb array standby bench",
+        "girb standby bench",
         "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
         "",
         ".include circuits/girb.sp",
         "",
         "vsupply vdd 0 {vdd}",
         "varray vdd vdd_array 0",
+        "vperiphery vdd vdd_periphery 0",
         "",
         "* held inputs through the source impedance",
         *source_lines({"clk": "0", **{pin: "{vdd}" if value else "0" for pin, value in pins.items()}}),
     ]
-    lines += ["", f"xdut {ports()} vdd_array vdd 0 girb_core", ""]
+    lines += ["", f"xdut {ports()} vdd_array vdd_periphery 0 girb_core", ""]
     lines += output_loads()
     lines += ["", *preset_lines(presets)]
-    lines += ["", ".options interp", ".save v(vdd) i(varray)"]
+    lines += ["", ".options interp", ".save v(vdd) i(varray) i(vperiphery)"]
     lines += save_lines([probe for probe, _ in presets], ".save")
     lines += [f".tran 0.1n {stop_ns}n", "", ".control", "run"]
     lines += rail_check(presets, STANDBY_SETTLE_NS * 10)
     lines += [
         f"meas tran array_current avg i(varray) from={STANDBY_SETTLE_NS}n to={stop_ns}n",
+        f"meas tran periphery_current avg i(vperiphery) from={STANDBY_SETTLE_NS}n to={stop_ns}n",
         "let array_na = array_current * 1e9",
+        "let periphery_na = periphery_current * 1e9",
+        "let macro_na = array_na + periphery_na",
         'echo "preset_off_rail = $&off_rail"',
         "if off_rail = 0",
         '  echo "array_na = $&array_na"',
+        '  echo "periphery_na = $&periphery_na"',
+        '  echo "macro_na = $&macro_na"',
         "end",
         ".endc",
         ".end",
@@ -297,7 +305,8 @@ def standby_deck():
 
 
 SENSE_ROW = 5
-SENSE_STOP_NS = FIRST_EDGE_NS + 4.5
+# reads of one cycle run to the read access limit, 6 ns after the edge
+SENSE_STOP_NS = FIRST_EDGE_NS + 6.0
 SEARCH_STEPS = 9
 SEARCH_SPAN_MV = 256
 
@@ -718,12 +727,14 @@ def read_circuit(name, sequence, presets):
 
 
 def read_presets(read):
-    """Cells of bit 0 and of the read row, for a read of 1 in the sense row: every other cell holds 0."""
+    """Cells of bit 0 and of the read row, for a read of the word read.data in the sense row: every other
+    cell holds the opposite of its bit's read cell."""
     read_columns = {bit * MUX + read.position for bit in range(BITS)}
     presets = []
     for column in range(ROWS):
+        value = (read.data >> (column // MUX)) & 1
         for row in range(ROWS) if column < MUX else [SENSE_ROW]:
-            level = int(row == SENSE_ROW and column in read_columns)
+            level = value if row == SENSE_ROW and column in read_columns else 1 - value
             q, qb = cell_nodes(row, column) if column < MUX else row_cell_nodes(row, column)
             presets += [(f"xdut.{q}", level), (f"xdut.{qb}", 1 - level)]
     return presets
@@ -739,24 +750,31 @@ def preset_check(presets, at_ns):
     return lines
 
 
-def model_read_deck():
-    """The sense bench's read, with the clock, the wordline, se, le, the sense lines and dout of bit 0
-    written out as waveforms."""
-    read = Cycle("read", SENSE_ROW, 0b1111)
-    sequence = [read]
-    presets = read_presets(read) + periphery_nodes(sequence, dout=0, prefix="xdut.", sliced=[0])
-    waves = ["clk", f"xdut.wl{SENSE_ROW}", "xdut.se", "xdut.le", "xdut.rbl0", "xdut.rblb0", "dout0"]
-    probes = waves + [f"dout{bit}" for bit in range(1, BITS)] + [probe for probe, _ in presets]
+MODEL_READ_NAMES = {1: "model_read", 0: "model_read_zero"}
 
-    lines = ["girb model read: wordline, sense enable, sense lines and dout of one read",
-             *read_circuit("model_read", sequence, presets)]
+
+def model_read_deck(value=1):
+    """The sense bench's read of the word of all `value`, with dout at the other value before it, and the
+    clock, the wordline, se, le, the sense lines and dout of bit 0 written out as waveforms, and bit 0's
+    decision and hold latch nodes in a second file."""
+    name = MODEL_READ_NAMES[value]
+    read = Cycle("read", SENSE_ROW, 0b1111 * value)
+    sequence = [read]
+    presets = read_presets(read) + periphery_nodes(sequence, dout=read.data ^ 0b1111, prefix="xdut.", sliced=[0])
+    waves = ["clk", f"xdut.wl{SENSE_ROW}", "xdut.se", "xdut.le", "xdut.rbl0", "xdut.rblb0", "dout0"]
+    stages = [f"xdut.{node}" for node in decision_nodes(0) + hold_nodes(0)]
+    probes = waves + stages + [f"dout{bit}" for bit in range(1, BITS)] + [probe for probe, _ in presets]
+
+    lines = [f"girb model read: wordline, sense enable, sense lines and dout of one read of {value}",
+             *read_circuit(name, sequence, presets)]
     lines += save_lines(probes)
     lines += [f"tran {STEP_NS * 1000:.0f}p {SENSE_STOP_NS:g}n 0 {MODEL_MAX_STEP_NS * 1000:.0f}p"]
     lines += preset_check(presets, PRESET_CHECK_NS)
     lines += read_ok_lines(read)
     lines += [
         "set wr_singlescale",
-        f"wrdata model_read.txt {' '.join(f'v({probe})' for probe in waves)}",
+        f"wrdata {name}.txt {' '.join(f'v({probe})' for probe in waves)}",
+        f"wrdata {name}_stages.txt {' '.join(f'v({probe})' for probe in stages)}",
         'echo "bad_presets = $&bad_presets"',
         'echo "read_ok = $&read_ok"',
         ".endc",
@@ -767,8 +785,9 @@ def model_read_deck():
 
 def model_droop_deck():
     """Bit 0's sense lines left floating high with the read column's leg on and every wordline low. The
-    read column's other cells hold q at .param unselected_q (0 for the opposite of the read cell), so
-    that two runs tell their leakage from that of the rest of the line."""
+    read column's other cells hold q at .param unselected_q (0 for the opposite of a read cell holding 1,
+    which loads rbl, and 1 for the opposite of one holding 0, which loads rblb), so that two runs tell
+    their leakage from that of the rest of each line."""
     read = Cycle("read", SENSE_ROW, 0b1111)
     presets = [(probe, level) for probe, level in read_presets(read)
                if probe.startswith(("xdut.xslice0.", "xdut.xcol1.", "xdut.xcol2.", "xdut.xcol3."))]
@@ -830,6 +849,10 @@ def model_droop_deck():
         "let high_mv = high_first * 1000",
         'echo "high_mv = $&high_mv"',
         'echo "droop_mv_per_ns = $&droop_mv_per_ns"',
+        f"meas tran high_b_first find v(rblb0) at={first:g}n",
+        f"meas tran high_b_last find v(rblb0) at={last:g}n",
+        f"let droop_b_mv_per_ns = (high_b_first - high_b_last) * 1000 / {last - first:g}",
+        'echo "droop_b_mv_per_ns = $&droop_b_mv_per_ns"',
         ".endc",
         ".end",
     ]
@@ -890,8 +913,9 @@ def model_offset_deck():
 
 
 def model_sense_deck():
-    """Decision and dout times of a sense amplifier whose rbl is held at .param high_mv and rblb
-    split_mv below it, with se's edge (se_edge_ns) and its lead on le (le_delay_ns) from the read."""
+    """Decision and dout times of a sense amplifier reading .param read_one (1 or 0): the line that stays
+    high is held at .param high_mv and the other split_mv below it, with se's edge (se_edge_ns) and its lead
+    on le (le_delay_ns) from the read, and dout starting at the other value."""
     def rise(at, edge):
         return f"pwl(0 0 {{({at} - {edge}/2)*1e-9}} 0 {{({at} + {edge}/2)*1e-9}} {{vdd}})"
 
@@ -900,8 +924,8 @@ def model_sense_deck():
         "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
         "",
         *sense_amp_lines("sense"),
-        "vtest rbl_src 0 {high_mv/1000}",
-        "vtest_b rblb_src 0 {(high_mv - split_mv)/1000}",
+        "vtest rbl_src 0 {(high_mv - (1 - read_one)*split_mv)/1000}",
+        "vtest_b rblb_src 0 {(high_mv - read_one*split_mv)/1000}",
         f"rtest rbl_src rbl {SOURCE_OHM}",
         f"rtest_b rblb_src rblb {SOURCE_OHM}",
         "",
@@ -911,29 +935,34 @@ def model_sense_deck():
         f"rpch pch_src pch_b {SOURCE_OHM}",
         f"rse se_src se {SOURCE_OHM}",
         f"rle le_src le {SOURCE_OHM}",
-        ".ic v(xsense.hold)=0 v(xsense.hold_b)={vdd}",
+        ".ic v(xsense.hold)={vdd*(1 - read_one)} v(xsense.hold_b)={vdd*read_one}",
         "",
         ".csparam vdd_v={vdd}",
         ".csparam half={vdd/2}",
+        ".csparam read_one={read_one}",
         "",
         ".control",
         "save v(se) v(dout) v(xsense.one) v(xsense.zero) v(xsense.hold) v(xsense.hold_b)",
         f"tran 5p {SENSE_AMP_STOP_NS:g}n 0 20p",
+        "* the decision node and dout of the value read, with dout turned so that both rise",
+        "let decided = read_one*v(xsense.one) + (1 - read_one)*v(xsense.zero)",
+        "let undecided = (1 - read_one)*v(xsense.one) + read_one*v(xsense.zero)",
+        "let output = read_one*v(dout) + (1 - read_one)*(vdd_v - v(dout))",
         f"meas tran hold_start find v(xsense.hold) at={SENSE_SE_NS / 2:g}n",
         f"meas tran hold_b_start find v(xsense.hold_b) at={SENSE_SE_NS / 2:g}n",
-        "let bad_presets = (abs(hold_start) gt 0.1) + (abs(hold_b_start - vdd_v) gt 0.1)",
-        f"meas tran one_peak max v(xsense.one) from={SENSE_SE_NS / 2:g}n",
-        f"meas tran zero_peak max v(xsense.zero) from={SENSE_SE_NS / 2:g}n",
-        f"meas tran dout_end find v(dout) at={SENSE_AMP_STOP_NS - 0.05:g}n",
-        "let resolved = (one_peak gt half) * (zero_peak lt half) * (dout_end gt half)",
+        "let bad_presets = (abs(hold_start - vdd_v*(1 - read_one)) gt 0.1) + (abs(hold_b_start - vdd_v*read_one) gt 0.1)",
+        f"meas tran decided_peak max decided from={SENSE_SE_NS / 2:g}n",
+        f"meas tran undecided_peak max undecided from={SENSE_SE_NS / 2:g}n",
+        f"meas tran output_end find output at={SENSE_AMP_STOP_NS - 0.05:g}n",
+        "let resolved = (decided_peak gt half) * (undecided_peak lt half) * (output_end gt half)",
         'echo "bad_presets = $&bad_presets"',
         'echo "resolved = $&resolved"',
         "if resolved",
         "  meas tran se_at when v(se)=half rise=1",
-        "  meas tran one_at when v(xsense.one)=half rise=1",
-        "  meas tran dout_at when v(dout)=half rise=1",
-        "  let t_sense_ns = (one_at - se_at) * 1e9",
-        "  let t_out_ns = (dout_at - one_at) * 1e9",
+        "  meas tran decided_at when decided=half rise=1",
+        "  meas tran dout_at when output=half rise=1",
+        "  let t_sense_ns = (decided_at - se_at) * 1e9",
+        "  let t_out_ns = (dout_at - decided_at) * 1e9",
         '  echo "t_sense_ns = $&t_sense_ns"',
         '  echo "t_out_ns = $&t_out_ns"',
         "end",
@@ -999,6 +1028,7 @@ def main():
     (args.out / "slice.sp").write_text(slice_deck())
     (args.out / "array.sp").write_text(array_deck())
     (args.out / "model_read.sp").write_text(model_read_deck())
+    (args.out / "model_read_zero.sp").write_text(model_read_deck(0))
     (args.out / "model_droop.sp").write_text(model_droop_deck())
     (args.out / "model_offset.sp").write_text(model_offset_deck())
     (args.out / "model_sense.sp").write_text(model_sense_deck())

@@ -9,6 +9,8 @@ from girb.stimulus import (STEP_NS, checkpoints, clock_levels, cycles, edge_ns, 
 
 VDD = 1.8
 ACCESS_NS = 2.0
+DECIDE_NS = 1.5
+LE_NS = 1.65
 CHARGE_SLOPE = 1e-4  # volts of the charge node a nanosecond, 3.6 pJ an access at 1.8 V
 
 
@@ -24,17 +26,23 @@ def ramp(changes, time, edge=0.15):
     return np.interp(time, points_t, points_v)
 
 
-def waves(slow=None, stuck_bit=None, glitch_cycle=None):
+def waves(slow=None, stuck_bit=None, glitch_cycle=None, late_bit=None, early_le=None, idle_charge=0.0):
     sequence = cycles()
     time = np.arange(0, edge_ns(len(sequence)) + STEP_NS / 2, STEP_NS)
     data = {"time": time * 1e-9, "clk": ramp(clock_levels(len(sequence)), time),
             "charge": CHARGE_SLOPE * time, "vdd": np.full_like(time, VDD)}
     enable = [(0.0, 0)]
+    latch = [(0.0, 0)]
+    decisions = {bit: [(0.0, 0)] for bit in range(BITS)}
     dout = word(0) ^ 0b1111
     changes = {bit: [(0.0, (dout >> bit) & 1)] for bit in range(BITS)}
     for index, cycle in enumerate(sequence):
         if cycle.kind == "read":
             enable += [(edge_ns(index) + 1.3, 1), (edge_ns(index) + 10.5, 0)]
+            latch += [(edge_ns(index) + (early_le or LE_NS), 1), (edge_ns(index) + 10.2, 0)]
+            for bit in range(BITS):
+                decide = DECIDE_NS + (0.3 if bit == late_bit else 0.0)
+                decisions[bit] += [(edge_ns(index) + decide, 1), (edge_ns(index) + 10.6, 0)]
             delay = 5.0 if index == slow else ACCESS_NS
             value = expected_dout(sequence, index)
             for bit in range(BITS):
@@ -42,11 +50,19 @@ def waves(slow=None, stuck_bit=None, glitch_cycle=None):
         if index == glitch_cycle:
             level = changes[0][-1][1]
             changes[0] += [(edge_ns(index) + 3, 1 - level), (edge_ns(index) + 4, level)]
+        if cycle.kind == "idle":
+            begin = edge_ns(index) - 1.0
+            data["charge"] = data["charge"] + idle_charge * np.clip((time - begin) / 2.0, 0, 1)
     data["xdut.xcore.se"] = ramp(enable, time)
+    data["le"] = ramp(latch, time)
     for bit in range(BITS):
         data[f"dout{bit}"] = ramp(changes[bit], time) if bit != stuck_bit else np.full_like(time, 0.0)
         data[f"rbl{bit}"] = np.full_like(time, VDD)
         data[f"rblb{bit}"] = np.full_like(time, VDD - 0.3)
+        value = ramp(decisions[bit], time)
+        # even bits read through one, odd bits through zero; the other node stays low
+        data[f"one{bit}"] = value if bit % 2 == 0 else np.zeros_like(time)
+        data[f"zero{bit}"] = value if bit % 2 else np.zeros_like(time)
     data["se"] = data.pop("xdut.xcore.se")
     return data
 
@@ -79,6 +95,39 @@ def test_clean_run_scores_every_bit():
     assert figures["access_ns"] == pytest.approx(ACCESS_NS, abs=0.03)
     assert figures["energy_pj"] == pytest.approx(3.6, rel=0.01)
     assert figures["split_mv"] == pytest.approx(300, abs=1)
+
+
+def test_le_after_the_decision():
+    # le crosses 10 % 60 ps before the middle of its ramp, the decision 90 % 60 ps after it
+    figures = score(waves(), levels())
+    assert figures["le_after_decision_ps"] == pytest.approx((LE_NS - DECIDE_NS - 0.12) * 1e3, abs=5)
+    assert figures["undecided_reads"] == 0
+
+
+def test_le_waits_for_the_last_bit():
+    for bit in (0, 3):
+        lead = score(waves(late_bit=bit), levels())["le_after_decision_ps"]
+        assert lead == pytest.approx((LE_NS - DECIDE_NS - 0.3 - 0.12) * 1e3, abs=5)
+        assert lead < 0
+
+
+def test_le_before_the_decision_reads_negative():
+    assert score(waves(early_le=1.2), levels())["le_after_decision_ps"] < -300
+
+
+def test_undecided_read_leaves_the_lead_out():
+    data = waves()
+    data["zero1"] = np.zeros_like(data["time"])
+    figures = score(data, levels())
+    assert figures["undecided_reads"] == 32
+    assert "le_after_decision_ps" not in figures
+
+
+def test_idle_energy_is_apart_from_access_energy():
+    figures = score(waves(idle_charge=0.05), levels())
+    assert figures["energy_pj"] == pytest.approx(3.6, rel=0.01)
+    # 50 mV on the 1 nF charge node at 1.8 V is 90 pJ more than the 3.6 pJ of the slope
+    assert figures["idle_pj"] == pytest.approx(93.6, rel=0.01)
 
 
 def test_worst_access_is_taken_in_both_orders():
