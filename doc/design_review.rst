@@ -207,3 +207,74 @@ its findings concern them.
        with the aggressor above and below the victim, and checks the element and address of each first
        detection against a reference of the algorithm.
      - bist_bench, which catches the planted fault march_down_counts_up
+
+Review of the specification's landing
+-------------------------------------
+
+With every row of the specification met on the extracted slices and columns, the circuits were reviewed as a
+new user would run them, together with the plan for a macro that can be placed (findings 15, 17 and 18 of that
+plan's review). The control and the decoders were still schematic. Each finding below was measured at the bench
+and is now held by a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The address, data and we lines settled only 70 ps before wl_en rose at ff_hot (52 ps least of 12
+       seeds). They carried no wire load, and with 8 fF on each address line input_hold failed, with 60 to
+       120 fF a runt of 263 mV rose on a wrong row. The control bench's lead could not go negative, and
+       select_ok, wrong_row_max_mv and the lead were printed but held by no row.
+     - loses the product once the control is drawn
+     - Every address, data and we line carries the wire estimate of the drawn macro. wl_en waits for
+       precharge off and for a replica of the flop's second stage, timed on its slower falling edge, into a
+       wire as long as the longest address route and copies of a0's decoder inputs. The lead is measured at
+       the decoder inputs from the last crossing of half, so a late line reads negative.
+     - own rows input_lead (every corner), input_lead_mismatch (mean less 3 sigma of 50 seeds at ff_hot),
+       wrong_row and select_ok, and the planted fault wl_en_from_pch_b, which input_lead catches
+   * - 2
+     - The replica of the plan's first draft timed the flop's rising output, 125 ps after clk at ff_hot
+       against 200 ps for the falling output that releases a predecoded line, and was loaded by a capacitor,
+       which the drawn control's LVS schematic cannot hold (finding 15 of the plan's review).
+     - loses a row
+     - The replica makes the falling edge in every access, and its load is a wire estimate with real decoder
+       input gates, to be drawn as dummy wire.
+     - input_lead and input_lead_mismatch
+   * - 3
+     - le rose 260 ps after se at tt and 380 ps at ss_cold, while the sense amplifier decided in 221 and
+       343 ps, so the hold latch opened about 40 ps after the decision. Any slower decision would open it while
+       one and zero were both partly high.
+     - loses a read
+     - Each sense amplifier drives pending, a NOR2 of its decision nodes, and le rises only once all four
+       have fallen. le still falls at the clk fall, before se resets the amplifiers.
+     - own row le_after_decision (macro bench, every corner)
+   * - 4
+     - The array drew 107 nA in standby at ff_hot, but the whole macro 7.1 uA, because every periphery pmos
+       that is off in standby was 0.15 um long (a 3.36 um pfet leaks 147 nA at ff_hot). The macro tied
+       vdd_array to vdd inside, so a drawn macro with one vdd strap would lose the standby row (finding 17).
+     - loses a row once drawn
+     - Every pmos that is off in standby is 0.18 um or longer, the access path included, with the drivers
+       widened for the drive that they lose. vdd_array is a pin of its own.
+     - standby through the vdd_array pin, own row macro_standby (every supply, tt and ff_hot)
+   * - 5
+     - A cycle with cs low cost 0.70 pJ at tt, because the flops' second stages, the timer and the drivers
+       still clocked, which is 35 uW at 50 MHz against 0.2 uW of array standby.
+     - costs power in the system
+     - The access clock, the AND of clk and the latched cs, clocks the second stages, the timer and precharge,
+       while the input latches stay on the raw clk.
+     - own row idle_energy (macro bench, tt) and idle_quiet
+   * - 6
+     - A shorter wordline saves no access energy, because the bitlines of all 16 columns reach 0 V within
+       0.2 ns of the wordline. The access energy had a margin of 1.7 %, and the replica, the longer pmos and
+       the drawn wiring each add to it (finding 18).
+     - loses access_energy once drawn
+     - The saving is made in the access cycles of the control: pass gates driven by the pins, a shorter
+       starved timer, data flops clocked in writes only and smaller drivers.
+     - access_energy, attempts in runs/energy.md; the aim of 3.6 pJ is not reached and energy_margin is
+       listed
+

@@ -32,18 +32,20 @@ NETLISTS = {
     "write": "schematic bit cell",
     "leakage": "schematic bit cell",
     "control": "schematic control and decoders",
+    "input_lead": "schematic control and decoders",
     "column": "extracted columns, write driver and sense amplifier",
     "slice": "extracted slice and columns",
     "array": "extracted array",
-    "model": "model against an extracted read",
+    "model": "model against extracted reads of both polarities",
     "bist_sim": "logic",
     "bist_flow": "logic",
 }
 
 MACRO_FIGURES = ("access_ns", "energy_pj", "split_mv")
 
-MODEL_COLUMNS = ["corner", "t_wl_ns", "t_se_ns", "split_at_se_mv", "droop_mv", "offset_sigma_mv", "noise_mv",
-                 "margin_sigma", "fail_log10", "delay_1e9_ns", "access_model_ns", "access_read_ns",
+MODEL_COLUMNS = ["corner", "t_wl_ns", "t_se_ns", "split_one_mv", "split_zero_mv", "droop_mv", "offset_sigma_mv",
+                 "offset_mean_mv", "noise_mv", "margin_one_sigma", "margin_zero_sigma", "margin_sigma", "fail_log10",
+                 "delay_1e9_ns", "access_one_ns", "access_read_one_ns", "access_zero_ns", "access_read_zero_ns",
                  "access_error_pct"]
 FAIL_FLOOR = -300
 
@@ -525,7 +527,10 @@ def ports_section():
             ["addr[5:0]", "in", "Row addr[5:2], mux position addr[1:0]"],
             ["din[3:0]", "in", "Write data"],
             ["dout[3:0]", "out", "Read data, held until the next read"],
-            ["vdd, vss", "supply", "1.8 V nominal, 1.62 to 1.98 V, one supply for the array and the periphery"],
+            ["vdd", "supply", "Periphery supply, 1.8 V nominal, 1.62 to 1.98 V"],
+            ["vdd_array", "supply", "Supply of the bit cells and the bitline precharge, at the level of vdd, kept "
+             "apart so that array standby can be measured"],
+            ["vss", "supply", "Ground"],
         ]), ""]
 
 
@@ -539,12 +544,16 @@ def operation_section():
         "In the high phase the addressed wordline is high. In a write the write driver pulls one bitline of the "
         "addressed column low through the NMOS write leg of the mux. In a read the cell discharges one bitline, "
         "the PMOS read leg passes the split to the sense lines, and se from the inverter delay chain fires the "
-        "current-controlled latch. The hold latch takes the result before se falls, because the sense amplifier "
-        "resets its outputs high while se is low, and it drives dout until the next read.", "",
+        "current-controlled latch. The wordline enable waits for precharge off and for a replica of the address "
+        "path, so no wordline rises before the address has settled at the decoders. Each sense amplifier reports "
+        "its decision on pending, and the hold latch takes the result only once all four bits have decided, and "
+        "before se falls, because the sense amplifier resets its outputs high while se is low. It drives dout "
+        "until the next read.", "",
         "In the low phase the wordline is low and the precharge restores the bitlines and the sense lines to vdd. "
         "The input latches reopen only once precharge is back on, after every wordline, wen and wsel has fallen.",
         "",
-        "A cycle with cs low does nothing. No wordline, strobe or select moves, precharge stays on and dout holds.",
+        "A cycle with cs low does nothing. The internal access clock stays low, so no second stage, timer, "
+        "wordline, strobe or select moves, precharge stays on and dout holds.",
         ""]
 
 
@@ -623,14 +632,17 @@ def results_section(runs, girb):
 def model_section(heading, model, girb, source):
     lines = [
         "## Read-error model", "",
-        "The read-error model predicts the access time and the read-failure probability at a corner from block "
-        "simulations at that corner: the wordline and se times and the split at the sense lines from a read of "
-        "the extracted slice with the control and a row driver around it, the sense offset sigma from seeded "
-        "offset samples, the leakage of the unselected cells of a column as a droop of the line that should stay "
-        "high, and the sense amplifier's input-referred noise. The noise is an estimate from a .noise run, "
-        "because ngspice has no periodic noise analysis. The access time is t_se + t_sense(split(t_se)) + t_out, "
-        "and the failure probability of one read is the Gaussian tail of the offset and noise beyond the split "
-        "less the droop. The model is compared with a transistor read of the extracted slice at the same corner.",
+        "The read-error model predicts the access time and the read-failure probability of a read of each "
+        "polarity at a corner from block simulations at that corner: the wordline and se times and the split at "
+        "the sense lines from two reads of the extracted slice with the control and a row driver around it, one "
+        "of a 1 and one of a 0, the sense offset mean and sigma from seeded offset samples, the leakage of the "
+        "unselected cells of a column as a droop of the line that should stay high, and the sense amplifier's "
+        "input-referred noise. The noise is an estimate from a .noise run, because ngspice has no periodic noise "
+        "analysis. The access time is t_se + t_sense(split(t_se)) + t_out for each polarity, and the failure "
+        "probability of one read is the Gaussian tail of the offset and noise beyond the split less the droop, "
+        "with the offset mean taken against the read of a 1 and for the read of a 0 when it is positive, and the "
+        "lesser margin of the two. Each polarity is compared with its own transistor read of the extracted slice "
+        "at the same corner, and the model error is the worse of the two.",
         "", f"The figures come from {source} ({heading}).", ""]
     order = [corner for corner in girb.corners if corner in model]
 
@@ -646,18 +658,24 @@ def model_section(heading, model, girb, source):
             return "not measured"
         return fmt(figures["t_se_ns"] - figures["t_wl_ns"])
 
-    lines += table(["Corner", "Failure probability of one read", "Margin (sigma)", "wl to se (ns)",
-                    "wl to se for one failure in 1e9 reads (ns)", "Access, model (ns)",
-                    "Access, transistor read (ns)", "Model error (%)"],
-                   [[corner, probability(model[corner]["fail_log10"]), fmt(model[corner]["margin_sigma"]),
-                     delay(model[corner]), fmt(model[corner]["delay_1e9_ns"]), fmt(model[corner]["access_model_ns"]),
-                     fmt(model[corner]["access_read_ns"]), fmt(model[corner]["access_error_pct"])]
+    def cells(figures, *names):
+        return [fmt(figures[name]) for name in names]
+
+    lines += table(["Corner", "Failure probability of one read", "Margin, read of 1 (sigma)",
+                    "Margin, read of 0 (sigma)", "wl to se (ns)", "wl to se for one failure in 1e9 reads (ns)",
+                    "Access of 1, model (ns)", "Access of 1, transistor read (ns)", "Access of 0, model (ns)",
+                    "Access of 0, transistor read (ns)", "Model error, worse polarity (%)"],
+                   [[corner, probability(model[corner]["fail_log10"]),
+                     *cells(model[corner], "margin_one_sigma", "margin_zero_sigma"), delay(model[corner]),
+                     *cells(model[corner], "delay_1e9_ns", "access_one_ns", "access_read_one_ns", "access_zero_ns",
+                            "access_read_zero_ns", "access_error_pct")]
                     for corner in order])
     lines += ["", "The model's inputs at each corner:", ""]
-    lines += table(["Corner", "Wordline from clk (ns)", "se from clk (ns)", "Split at se (mV)", "Droop (mV)", "Offset sigma (mV)",
+    lines += table(["Corner", "Wordline from clk (ns)", "se from clk (ns)", "Split at se, read of 1 (mV)",
+                    "Split at se, read of 0 (mV)", "Droop (mV)", "Offset mean (mV)", "Offset sigma (mV)",
                     "Noise, estimate (mV)"],
-                   [[corner, *(fmt(model[corner][name]) for name in
-                               ("t_wl_ns", "t_se_ns", "split_at_se_mv", "droop_mv", "offset_sigma_mv", "noise_mv"))]
+                   [[corner, *cells(model[corner], "t_wl_ns", "t_se_ns", "split_one_mv", "split_zero_mv", "droop_mv",
+                                    "offset_mean_mv", "offset_sigma_mv", "noise_mv")]
                     for corner in order])
     row = girb.rows.get("model_access")
     if row:

@@ -74,7 +74,7 @@ def test_netlist_comes_from_the_bench_not_from_signoff(case):
     text = datasheet.build(**case)
     assert row_line(text, "read_access")[-2] == datasheet.MACRO_NETLIST
     assert row_line(text, "read_snm")[-2] == "schematic bit cell"
-    assert row_line(text, "model_access")[-2] == "model against an extracted read"
+    assert row_line(text, "model_access")[-2] == "model against extracted reads of both polarities"
     assert row_line(text, "slice_read_write")[-2] == "extracted slice and columns"
 
 
@@ -92,8 +92,9 @@ def test_macro_figures_at_each_place(case):
 
 def test_model_figures(case):
     text = datasheet.build(**case)
-    assert "| tt | below 1e-300 | 27.9 | 0.6 | 0.15 | 2.2 | 2.4 | 8.3 |" in text
-    assert "| ss_cold | 3.2e-62 | 16.6 | 0.8 | 0.25 | 3.2 | not measured | not measured |" in text
+    assert "| tt | below 1e-300 | 27.9 | 28.3 | 0.6 | 0.15 | 2.2 | 2.4 | 2.3 | 2.25 | 8.3 |" in text
+    assert "| ss_cold | 3.2e-62 | 16.8 | 16.6 | 0.8 | 0.25 | 3.2 | not measured | 3.3 | 3.1 | not measured |" in text
+    assert "| ss_cold | 1.2 | 2 | 500 | 505 | 1 | -4 | 30 | 1.2 |" in text
     assert "(written for the datasheet tests)" in text
 
 
@@ -105,7 +106,7 @@ def test_model_table_by_figure(case):
     turned += [f"| {name} | {tt} | {ss} |" for name, tt, ss in list(zip(*rows))[1:]]
     case["model"].write_text("\n".join(turned).replace("not measured", "none") + "\n")
     text = datasheet.build(**case)
-    assert "| ss_cold | 3.2e-62 | 16.6 | 0.8 | 0.25 | 3.2 | not measured | not measured |" in text
+    assert "| ss_cold | 3.2e-62 | 16.8 | 16.6 | 0.8 | 0.25 | 3.2 | not measured | 3.3 | 3.1 | not measured |" in text
     assert "(made by a test)" in text
 
 

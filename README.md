@@ -19,8 +19,9 @@ girb/stimulus.py. The column, the slice, the array and their periphery cells are
  +------v-------------+  wl_en   +--------------------+  wl[15:0]
  | control            |--------->| row decoder        |-----------+
  | input latches      |  a[5:2]  | predecoders gated  |           |
- | clocked NAND gates |          | by wl_en, drivers  |           |
- | se delay chain     |          +--------------------+           |
+ | address replica    |          | by wl_en, drivers  |           |
+ | se timer, le from  |          +--------------------+           |
+ | completion         |                                           |
  +--+-------------+---+                                           |
     | a[1:0]      | pch_b se le wen d[3:0]                        |
     | rd_en wr_en |                                               |
@@ -31,9 +32,9 @@ girb/stimulus.py. The column, the slice, the array and their periphery cells are
                   |                           | rbl rblb wbl wblb, per bit
                   |          +----------------v---------------------+
                   +--------->| 4 x (write driver, sense amplifier   |
-                             |      with hold latch)                 |
-                             +----------------+---------------------+
-                                              v dout[3:0]
+                  |  pending |      with hold latch)                 |
+                  +<---------+----------------+---------------------+
+                     [3:0]                    v dout[3:0]
 ```
 
 Bit b of every word lives in columns 4b to 4b+3, and addr[1:0] selects the column. The row is addr[5:2].
@@ -48,35 +49,47 @@ Bit b of every word lives in columns 4b to 4b+3, and addr[1:0] selects the colum
 | addr[5:0] | in | Row addr[5:2], mux position addr[1:0] |
 | din[3:0] | in | Write data |
 | dout[3:0] | out | Read data, held until the next read |
-| vdd, vss | supply | 1.8 V nominal |
+| vdd | supply | Periphery supply, 1.8 V nominal |
+| vdd_array | supply | Supply of the 256 bit cells and the bitline precharge, 1.8 V nominal, kept apart from vdd so that array standby can be measured |
+| vss | supply | Ground |
 
 Inputs are sampled at the rising edge of clk with a setup of 2 ns and a hold of 0 ns. we, addr and din pass
 through a latch, transparent only while clk is low and precharge is on, and a second stage that changes once a
-cycle just after the rising edge. cs has the latch alone, because it gates the access at the edge itself.
+cycle just after the rising edge. cs has the latch alone, because it gates the access at the edge itself. The
+latches are driven by the raw clk, and the pins drive their pass gates directly.
+
+A latched cs high starts the internal access clock, which clocks the second stages, the timer and precharge.
+With cs low nothing but the input latches moves. The data flops' second stages are clocked in writes only, so
+d[3:0] hold through reads. The wordline enable waits for precharge off and for a replica of the address path: a
+copy of a flop's second stage that makes the slower falling edge in every access, into a wire as long as the
+longest address route and copies of a0's decoder inputs. A timer of four starved stages from wl_en gives precharge
+back and se. Each sense amplifier reports its decision on pending (a NOR2 of its decision nodes), and le rises
+only once all four bits have decided, so the hold latch never opens on an undecided amplifier. le falls at the
+clk fall, before se resets the amplifiers.
 
 ## Results
 
-Every figure below comes from the CI run of `.ci/run` on a fresh clone of commit 5eb351a with an empty HOME
-(2026-12-25). The column, the slice, the write driver and the sense amplifier are drawn (see Layout), and every
-bench that holds them simulates their Magic extraction. The control block and the decoders are not drawn and stay
-schematic, so signoff reports these rows as met on the schematic. The bit cell rows use the schematic half cell, as
-the specification asks.
+Every figure of girb's rows below comes from `signoff run signoff/girb.toml` on commit 33cc805 (2026-12-25), and
+those of the slice and the array from `signoff run signoff/slice.toml` and `signoff run signoff/array.toml` on the
+same drawn cells. The column, the slice, the write driver and the sense amplifier are drawn (see Layout), and
+every bench that holds them simulates their Magic extraction. The control block and the decoders are not drawn
+and stay schematic, with estimated wire loads for the drawn macro, so signoff reports these rows as met on the
+schematic. The bit cell rows use the schematic half cell, as the specification asks.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Checkerboard and inverse at 50 MHz, typical (macro_typical) | at least 128 bits | 128 | tt | extracted slices and columns | met |
 | Checkerboard and inverse at 50 MHz, every corner (macro_corners) | at least 128 bits | 128 | every corner | extracted slices and columns | met |
-| Clock-to-data read access (read_access) | at most 6 ns | 3.44 ns | ss_cold at 85 C | extracted slices and columns | met |
+| Clock-to-data read access (read_access) | at most 6 ns | 4.86 ns | ss_cold at -40 C | extracted slices and columns | met |
 | Read SNM (read_snm) | at least 150 mV | 237 mV | sf_hot | schematic bit cell | met |
 | Read SNM, mean minus 3 sigma of 100 seeds (read_snm_mismatch) | at least 50 mV | 232 mV | tt | schematic bit cell | met |
 | Write margin (write_margin) | at least 300 mV | 454 mV | fs_hot | schematic bit cell | met |
-| Sense offset over split, sigma of 50 seeds (sense_margin) | at most 0.167 | 0.058 | ss_cold | extracted slice and sense amplifier | met |
-| Array standby (standby) | at most 1000 nA | 107 nA | ff_hot | extracted slices and columns | met |
-| Energy per access (access_energy) | at most 4 pJ | 3.93 pJ | tt | extracted slices and columns | met, 1.7 % margin |
+| Sense offset over split, sigma of 50 seeds (sense_margin) | at most 0.167 | 0.056 | ss_cold | extracted slice and sense amplifier | met |
+| Array standby, vdd_array pin (standby) | at most 1000 nA | 107 nA | ff_hot | extracted slices and columns | met |
+| Energy per access (access_energy) | at most 4 pJ | 3.79 pJ | tt | extracted slices and columns | met, 5 % margin |
 | Drawn slice alone (slice_read_write) | at least 4 bits | 4 | every corner | extracted slice and columns | met |
 | Drawn 16 by 16 array (array_read_write) | at least 8 bits | 8 | every corner | extracted array | met |
-| Model access time against the slice (model_access) | at most 15 % | 0.18 % | tt | model against an extracted read | met |
-| Own row: model read margin at se (model_read_margin) | at least 6 sigma | 27.5 sigma | tt | model | met |
+| Model access time against the slice (model_access) | at most 15 % | 0.56 % | tt | model against extracted reads of both polarities | met |
 | March C- bench, failed checks (bist_bench) | 0 | 0 of 37 cases | | logic (Icarus) | met |
 | March C- reset test, unknown outputs (bist_reset) | 0 | 0 | | logic (Icarus) | met |
 | March C- engine routed, violations (bist_route) | 0 | 0 | | stock OpenROAD flow, sky130hd | met |
@@ -84,42 +97,69 @@ the specification asks.
 | Stretch: read SNM, mean minus 3 sigma at sf_hot and fs_hot | at least 30 mV | 134 mV | sf_hot | schematic bit cell | met |
 | Stretch: array standby (standby_low) | at most 300 nA | 107 nA | ff_hot | extracted slices and columns | met |
 
-The project's own rows hold the cycle order and the checks of the pattern: every cell matches the pattern after
-each idle cycle, after the first pass and at the end (0 cells wrong at every corner), dout never moves outside a
-read, a cycle with cs low moves nothing, the input latches reopen 550 ps after the last wordline, wen and wsel
-fall (ff_hot), precharge turns off 294 ps before any wordline rises (ff_hot), and one cell leaks 0.42 nA at
-ff_hot against its 3.0 nA share of the standby budget.
+The project's own rows hold the timing of the periphery, its power and the checks of the pattern.
 
-| Corner | access_ns | energy_pj | split at se (mV) |
-|---|---|---|---|
-| tt | 2.33 | 3.93 | 764 |
-| ss_cold | 3.44 | 3.03 | 522 |
-| ss_cold at 85 C | 3.44 | 3.21 | 680 |
-| ff_hot | 1.75 | 5.43 | 1011 |
-| sf_hot | 2.97 | 3.15 | 682 |
-| fs_hot | 2.93 | 3.38 | 777 |
+| Own row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Address, data and we lines settled before wl_en, with the drawn macro's wire estimates (input_lead) | at least 100 ps | 193 ps | ff_hot | schematic control and decoders |
+| The same lead, mean less 3 sigma of 50 seeds (input_lead_mismatch) | at least 100 ps | 152 ps | ff_hot | schematic control and decoders |
+| Highest wordline outside its own access (wrong_row) | at most 162 mV | 0.6 mV | ff_hot | schematic control and decoders |
+| Each access fires its own row, select and strobes only (select_ok) | 1 | 1 | every corner | schematic control and decoders |
+| le after the last bit's decision, one or zero at 90 % to le at 10 % (le_after_decision) | at least 50 ps | 91 ps | ff_hot | extracted slices and columns |
+| Whole macro in standby, every supply (macro_standby) | at most 1000 nA | 229 nA at ff_hot, 13.5 nA at tt | ff_hot | extracted slices and columns |
+| Energy of a cycle with cs low (idle_energy) | at most 0.3 pJ | 0.257 pJ | tt | extracted slices and columns |
+| Input latches reopen after the last wordline, wen and wsel (reopen_margin) | at least 100 ps | 483 ps | ff_hot | schematic control and decoders |
+| Precharge off before any wordline (precharge_lead) | at least 100 ps | 562 ps | ff_hot | schematic control and decoders |
+| Model read margin at se, the lesser polarity (model_read_margin) | at least 6 sigma | 28.7 sigma | tt | model |
+| One cell's leakage (cell_leakage) | at most 3.0 nA | 0.42 nA | ff_hot | schematic bit cell |
 
-The access energy holds, but with less margin than the 10 % aimed at: the flops of the control and its pch_b, se
-and le drivers take most of it (runs/energy.md), and signoff/pending keeps this open. The macro, standby and
-sense benches were also run at the crossings outside the five corners (runs/crossings.md).
+Every cell matches the pattern after each idle cycle, after the first pass and at the end (cells_kept, 0 cells
+wrong at every corner), dout never moves outside a read (idle_dout_held), a cycle with cs low moves nothing
+(idle_quiet), every latched input equals the value presented before the edge (input_hold), and one column
+writes and reads both values (column_read_write). In standby the array draws 107 nA from vdd_array and the
+periphery 122 nA from vdd at ff_hot, 3.4 and 10.1 nA at tt.
+
+| Corner | access_ns | energy_pj | idle cycle (pJ) | split at se (mV) | le after the decision (ps) |
+|---|---|---|---|---|---|
+| tt | 3.07 | 3.79 | 0.257 | 766 | 141 |
+| ss_cold | 4.86 | 2.96 | 0.188 | 526 | 237 |
+| ss_cold at 85 C | 4.75 | 3.11 | 0.207 | 692 | 210 |
+| ff_hot | 2.26 | 4.88 | 0.375 | 993 | 91 |
+| sf_hot | 3.91 | 3.01 | 0.210 | 661 | 185 |
+| fs_hot | 3.93 | 3.23 | 0.228 | 798 | 164 |
+
+The read access is 0.7 to 1.4 ns longer than before the periphery was reworked (2.33 ns at tt, 3.44 ns at
+ss_cold). The wordline reaches half 1.27 ns after clk at tt against 0.77 ns (control bench), because it waits
+for the replica of the address path with the drawn macro's wire estimates, and the hold latch now waits for the
+completion of all four bits. The access energy holds, but with less margin than the 10 % aimed at:
+the control saved 0.39 pJ an access, while the decoders and slices gained 0.26 pJ with their longer pmos and the
+completion lines (runs/energy.md), and signoff/pending keeps this open. The macro, standby and sense benches
+were run at the crossings outside the five corners on the periphery before this rework (runs/crossings.md), and
+have not been run there again.
 
 signoff/pending lists what is still open, and CI prints it.
 
 ## Read-error model
 
-girb/model.py predicts one read from block simulations at the corner that signoff gives it, and is the command
-bench `model` of signoff/girb.toml. A read of the extracted slice with the control, the column decoder and one row
-driver around it gives the wordline and se times from clk and the split at the sense-amplifier inputs against
-time, so a change in the control reaches the model. The extracted sense amplifier, driven with known splits,
-gives t_sense(split) and t_out, and a .noise run of it gives the input-referred noise. Two runs of the extracted
-slice and columns with floating sense lines, the read column's other fifteen cells holding the opposite and then
-the same value as the read cell, give the leakage droop of the line that should stay high.
+girb/model.py predicts a read of each polarity from block simulations at the corner that signoff gives it, and is
+the command bench `model` of signoff/girb.toml. Two reads of the extracted slice with the control, the column
+decoder and one row driver around it, one of a 1 and one of a 0 on every bit, give the wordline and se times
+from clk and the split at the sense-amplifier inputs against time, so a change in the control reaches the model.
+The extracted sense amplifier, driven with known splits of either sign, gives t_sense(split) and t_out for each
+polarity, and a .noise run of it gives the input-referred noise. Two runs of the extracted slice and columns with
+floating sense lines, the read column's other fifteen cells holding 0 in one and 1 in the other, give the leakage
+droop of the line that should stay high.
 
 | Quantity | Equation |
 |---|---|
-| Access | t_access = t_se + t_sense(split(t_se)) + t_out |
-| Margin | m = (split(t_se) - droop(t_se)) / sqrt(sigma_offset^2 + sigma_noise^2) |
-| Read-failure probability | P = Q(m), the Gaussian upper tail |
+| Access of a 1 or a 0 | t_access = t_se + t_sense(split(t_se)) + t_out, each from its own read |
+| Margin, read of a 1 | m1 = (split(t_se) - droop(t_se) - mu_offset) / sqrt(sigma_offset^2 + sigma_noise^2) |
+| Margin, read of a 0 | m0 = (split(t_se) - droop(t_se) + mu_offset) / sqrt(sigma_offset^2 + sigma_noise^2) |
+| Read-failure probability | P = Q(min(m1, m0)), the Gaussian upper tail |
+
+The offset is the input difference rbl - rblb above which the amplifier decides 1, and its mean mu_offset is
+taken with its sign, so a positive mean counts against the read of a 1 and for the read of a 0. margin_sigma is
+the lesser of m1 and m0.
 
 A command bench without samples gets the kit's models with mismatch switched off. The model therefore writes a
 copy of $SIGNOFF_HEADER for each offset sample with `.param MC_MM_SWITCH=1` and `.option seed=N`, for the fixed
@@ -129,23 +169,27 @@ estimate, because ngspice has no periodic noise analysis: the .noise run holds t
 high, the state at the start of a decision, and integrates from 1/period to 1/(2 t_sense). Its deck runs without
 the KLU solver, which breaks .noise.
 
-The model also simulates one read of the extracted slice on transistors (clk to dout0 at 50 %) and prints its
-error against it for model_access. Its own row model_read_margin holds m at 6 or more at tt, one failure in 1e9
-reads, and catches the planted fault se_at_chain_input (se taken from the input of its delay chain), under which
-the split at se is 1.4 mV. `make model` runs it at every corner into runs/model.md and plots
-doc/plots/read_failure.png and doc/plots/split.png.
+The model compares each polarity's access with its own transistor read of the extracted slice (clk to dout0 at
+50 %), and model_access holds the worse of the two errors. Its own row model_read_margin holds the lesser margin
+at 6 or more at tt, one failure in 1e9 reads, and catches the planted fault se_at_chain_input (se taken from
+wl_en, the input of its timer), under which the margin is -0.21. `make model` runs it at every corner into
+runs/model.md and plots doc/plots/read_failure.png and doc/plots/split.png.
 
-| Corner | Split at se (mV) | Offset sigma (mV) | Noise (mV) | Margin (sigma) | wl to se (ns) | wl to se for 1e-9 (ns) | Access, model (ns) | Access, read (ns) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 806 | 29.3 | 0.83 | 27.5 | 0.64 | 0.105 | 1.845 | 1.848 |
-| ss_cold | 547 | 31.0 | 0.66 | 17.7 | 0.90 | 0.182 | 2.676 | 2.682 |
-| ff_hot | 1057 | 28.1 | 1.00 | 37.6 | 0.52 | 0.068 | 1.463 | 1.463 |
-| sf_hot | 709 | 29.4 | 0.96 | 24.1 | 0.90 | 0.128 | 2.379 | 2.380 |
-| fs_hot | 832 | 26.4 | 0.88 | 31.5 | 0.84 | 0.149 | 2.333 | 2.337 |
+| Corner | Split at se (mV) | Offset mean (mV) | Offset sigma (mV) | Noise (mV) | Margin, 1 and 0 (sigma) | wl to se (ns) | wl to se for 1e-9 (ns) | Access of 1, model and read (ns) | Access of 0, model and read (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 792 | 5.7 | 27.4 | 0.74 | 28.7, 29.1 | 0.63 | 0.102 | 2.897, 2.881 | 2.921, 2.909 |
+| ss_cold | 547 | 8.9 | 29.1 | 0.59 | 18.5, 19.1 | 1.03 | 0.176 | 4.570, 4.548 | 4.645, 4.619 |
+| ff_hot | 1007 | 12.0 | 26.6 | 0.90 | 37.7, 38.3 | 0.46 | 0.070 | 2.147, 2.134 | 2.151, 2.147 |
+| sf_hot | 683 | 3.7 | 27.6 | 0.85 | 24.8, 24.9 | 0.85 | 0.126 | 3.682, 3.662 | 3.692, 3.678 |
+| fs_hot | 817 | 11.2 | 24.7 | 0.79 | 32.6, 33.5 | 0.84 | 0.144 | 3.693, 3.678 | 3.692, 3.672 |
 
-These figures are from `make model` (runs/model.md). The leakage droop is below 10 uV at every corner. The
-model's read is a single read of a 1 on bit 0, with the other bits as one row of cells and estimated loads, and
-is faster than the slowest of the macro bench's 32 reads (2.33 ns at tt).
+These figures are from `make model` on commit 33cc805 (runs/model.md), and the split is the lesser of the two
+reads. The leakage droop is below 10 uV at every corner. The two polarities now differ by 30 ps or less. In the
+macro bench at tt before this rework, reads that drove dout low took 2.22 to 2.33 ns and reads that drove it high
+1.89 to 1.97 ns. The decision took 179 ps either way, but the hold latch's clear path pulls hold low while
+hold_b, which drives the dout buffer, rose only through a 0.42/0.3 um keeper, 283 ps from le against 90 ps for a
+set. Both keepers are now 0.18 um long and hold_b's is 0.84 um wide. The model's reads, with the other bits as
+one row of cells and estimated loads, are faster than the slowest of the macro bench's 32 reads (3.07 ns at tt).
 
 ## Self-test engine
 
@@ -191,10 +235,10 @@ sense amplifier, and girb/layout.py places them into the slice and the array.
 |---|---|---|
 | bit cell | 5.45 x 0.96 | two half cells, mirrored rows share the bitline, supply and tap contacts |
 | column | 5.45 x 23.00 | 16 bit cells, precharge with its equaliser between the bitlines, read and write mux legs |
-| write driver | 8.00 x 5.98 | data inverter, enable NAND2 gates, line drivers |
-| sense amplifier | 8.00 x 16.70 | sense line precharge, reset, latch, input pair, tail, hold latch, dout buffer |
-| slice | 9.47 x 46.03 | write driver, sense amplifier on it sharing vdd, one column above a 1 um channel |
-| array | 88.57 x 51.56 | 16 columns with separate selects for each mux position, four write drivers and sense amplifiers |
+| write driver | 8.86 x 6.30 | data inverter, enable NAND2 gates, line drivers |
+| sense amplifier | 8.86 x 17.15 | sense line precharge, reset, latch, input pair, tail, completion NOR2, hold latch, dout buffer |
+| slice | 10.33 x 46.80 | write driver, sense amplifier on it sharing vdd, one column above a 1 um channel |
+| array | 88.57 x 52.33 | 16 columns with separate selects for each mux position, four write drivers and sense amplifiers |
 
 The drawn bit cell covers 5.23 um2 against the 3.62 um2 of the rewritten area equations. It lies along the
 wordline, with both inverters side by side and the bitlines on met2. Its width is the sum of the two cross-coupling
@@ -206,23 +250,28 @@ cross pad (poly.2 on each side of a 0.27 um pad). The equations leave the taps o
 refuse a bit cell without them.
 
 The sense amplifier's input pair and nmos latch are one common-centroid diffusion of eight gates with shorted
-dummies at its ends, and its pmos latch a common-centroid row of four fingers with dummies. rbl and rblb, and
-sense and sense_b, run as mirror images, and se and pch_b cross both lines alike.
+dummies at its ends, and its pmos latch a common-centroid row of four fingers with dummies. se and pch_b cross
+both sense lines alike. The two halves are not yet mirror images. In the extraction of the drawn sense amplifier
+(`signoff extract signoff/slice.toml sense_amp`) foot carries 1.24 fF of coupling and foot_b 0.77 fF, foot
+couples 0.55 fF to sense against 0.07 fF from foot_b to sense_b, and rbl couples 0.44 fF to sense against
+0.61 fF from rblb to sense_b. In the extracted array (`signoff extract signoff/array.toml array`) rbl carries
+13.2 fF and rblb 11.2 fF in every bit, because the buses run in the order wbl, wblb, rbl, rblb and rbl couples
+1.62 fF to wbl. The completion gate takes its inputs from one and zero alike.
 
-signoff/slice.toml passes Magic's DRC and the KLayout deck, netgen LVS (148 devices and 31 ports for the slice)
+signoff/slice.toml passes Magic's DRC and the KLayout deck, netgen LVS (152 devices and 32 ports for the slice)
 and extraction, slice_read_write at every corner, and the planted layout fault (the wbl pull-down of the write
 driver drawn at its pull-up's width), which LVS catches. signoff/array.toml passes the same checks for the array
-(1828 devices) and array_read_write at every corner.
+(1844 devices and 43 ports) and array_read_write at every corner.
 
 ![Column slice layout](doc/plots/slice.png)
 
 ## Run times
 
-The CI run on commit 5eb351a took 24 min 42 s on 8 cores and 165 CPU minutes of user time. One macro bench run on
-one thread with the extracted slices and columns took 14 min 20 s at tt and 14 min 25 s at ss_cold with ngspice's
-default solver; with the KLU solver, which CI uses, the array bench took 1 min 16 s of CPU at tt against 3 min 26
-s, with the same figures. One model run at tt takes about 90 s of one thread, and the stock flow on the March C-
-engine about 80 s on two cores. `make model` took 3 min 32 s with three corners at a time.
+`signoff run signoff/girb.toml` on commit 33cc805 took 18 min 29 s on 8 cores and 115 CPU minutes of user time.
+One macro bench run at tt on one thread with the extracted slices and columns and the KLU solver took 7 min 32 s
+(`signoff sim signoff/girb.toml macro --corner tt --at temp=27 -j 1`). The 50 samples of input_lead_mismatch
+take about 5.6 CPU minutes, and `make model` took 2 min 0 s with all five corners at once. The stock flow on the
+March C- engine takes about 80 s on two cores.
 
 ## Sign-off
 
@@ -230,7 +279,9 @@ The project needs `signoff`, the sign-off command of this workplace, with ngspic
 $PDK_ROOT. `signoff run signoff/girb.toml` runs every bench at the five corners, the mismatch samples and the
 planted faults, and holds each figure to the specification's limits, which are locked in
 signoff/girb.limits.toml. signoff/slice.toml and signoff/array.toml judge the drawn slice and array the same way
-(their limits in signoff/slice.limits.toml and signoff/array.limits.toml), with DRC, LVS and extraction. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+(their limits in signoff/slice.limits.toml and signoff/array.limits.toml), with DRC, LVS and extraction. signoff/macro.limits.toml,
+locked ahead of the drawn macro, is copied with the rest of the lock and is included by no configuration until
+the macro is drawn. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which also lists the parts of the specification that are not
 built yet.
 

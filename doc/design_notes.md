@@ -34,11 +34,27 @@ Each failure met while designing Girb, with its cause and the fix. Figures name 
 
 **Energy margin lost in the extraction.** The flops brought the access energy to 3.54 pJ at tt on the schematic, and the extracted slices added 0.39 pJ in the access itself, which leaves 3.93 pJ and a margin of 1.7 %. The split by supply in runs/energy.md puts the flops and the pch_b, se and le drivers first.
 
+**Decoders slowed by their own longer pmos.** Lengthening the wordline, predecoder and column select drivers' pmos to 0.18 um and widening them only by the 24 % of drive that they lose slowed the wordline at ss_cold (rise 2 %, fall 10 % after wl_en), because a 0.18 um gate carries about 1.6 times the input load for the same drive and the stages before it slowed. A sweep of the row decoder alone at ss_cold widened the predecoder's en pmos and output nmos and the row nand2 instead, which holds the wordline within 1 %.
+
+**wsel late behind a wider gate.** Widening the en pmos of the column decoder's and3 to 1.26 um made wsel rise 45 ps later at ss_cold, because the control's minimum wr_en inverter could not drive it. It stays at 0.84 um.
+
+**Mismatch lead samples voided.** The first 50-sample input_lead run voided every sample, because the data flops now change only in writes and the read cycle's data lines never crossed half, so a measure found nothing. The bench now runs a write, a read and a write, measures the data lines in writes only, and checks that a line moves before it measures it.
+
+**Wider keepers cost energy.** Widening the second stage's keepers (0.84 to 1.26 um) to speed its slow edge added 30 fJ an access and did not shorten the output stage's share, which is capacitive. They are now 0.55 um, which saved 25 fJ.
+
+**Precharge gap at ff_hot.** With starved timer stages 0.8 um long, precharge came back on only 125 ps after the wordlines fell at ff_hot. At 1.0 um the gap is 157 ps at ff_hot, and se follows wl_en by about the old 0.59 ns at tt.
+
+**we storage node and the presets.** Gating the data flops with we needed the we latch's storage node outside its instance, and making q a port would have removed xwe.q, which every bench presets by name. A second latch on the we pin (xwrite) gives the gate instead.
+
+**Hold window moved by the missing input buffers.** Driving the pass gates from the pins and dropping the two input inverters saved 0.29 pJ an access, and moved the latest captured change from more than 200 ps before the edge to 30 to 50 ps before it. A sweep of the change time at all five corners still captures no change at the edge, so the hold at the pin stays 0 ns.
+
 ## Column path
 
 **Offset search slow.** alterparam with reset read the whole netlist again at each bisection step, about 1.5 s a step. The search now alters the input sources, which keeps the parsed circuit and its mismatch draw.
 
 **Sense margin sample too slow.** With the read circuit and the offset search in one deck, every bisection step simulated the whole read circuit again, including its operating point, and one sample took 31 s of CPU against a budget of 6 s. The sample now runs two decks, the real read and the offset search on one sense amplifier alone, and takes 6.5 s.
+
+**Hold latch slow to clear.** Reads that drove dout low took 2.22 to 2.33 ns at tt in the macro bench and reads that drove it high 1.89 to 1.97 ns. The decision took 179 ps either way, but the clear path pulls hold low and hold_b, which drives the dout buffer, then rose only through the 0.42/0.3 um keeper, 283 ps from le against 90 ps for a set. Both keeper pmos are now 0.18 um long and hold_b's is 0.84 um wide, which leaves le to dout at 219 and 198 ps on the schematic at tt (295 and 249 ps extracted, because hold_b carries its long track).
 
 ## Simulation
 
@@ -72,6 +88,12 @@ Each failure met while designing Girb, with its cause and the fix. Figures name 
 
 **Array bench at a 50 ps step.** The array bench took 10 min 41 s of CPU at tt with its time step held to 50 ps, as the slice bench has it. With the macro bench's 1 ns limit it takes 3 min 27 s and gives the same 8 bits.
 
+**Abutted rails off by a wider sense amplifier.** With the completion gate drawn, the sense amplifier grew to 8.86 um while the write driver stayed 8.0 um wide, so the tap contacts of the abutted vdd rail no longer lined up (licon.2) and the vss strap beside the stack missed the driver's rail, which LVS reported as a device joined through the substrate. Both cells now share one outline, with their mirrored halves still centred at 4.0 um.
+
+**Column moved onto the sense lines' jogs.** The column was centred on the periphery's width, so the wider periphery moved it 0.43 um and its vss drops met the sense-line jogs in the channel (met2.2). The column is now centred on the midpoint of rbl and rblb.
+
+**Layout fault patch out of date.** The write driver's unit() changed, so the patch of the planted layout fault no longer applied and the faults check errored. Its context was taken again, for the same slip.
+
 ## Read-error model
 
 **Noise at the latch's balanced point.** With se high and the latch at its own balanced point, the input pair sits in triode, and the .noise run referred 38 mV to the input at tt. The noise deck now holds the sense nodes at vdd through noiseless fixture resistors, the state at the start of a decision, which gives 0.83 mV at tt, near a hand estimate of 0.74 mV.
@@ -81,6 +103,10 @@ Each failure met while designing Girb, with its cause and the fix. Figures name 
 **Droop not from the cells.** A floating bitline rises by itself through the other devices on it (-0.49 mV/ns at ff_hot), which hid the cells' leakage. The droop is now the difference of two runs, with the read column's other cells holding the opposite of the read cell in one and the same value in the other. That gives 0.0065 mV/ns at ff_hot, which agrees with 15 cells at 15.4 pA on about 35 fF.
 
 **The model must finish under a fault.** A bench that crashes does not catch a fault, so a wrong transistor read is printed as read_ok = 0 with its access figures left out, and the model still exits 0. A failed measure, a missing value, an ngspice error or two seeds with the same offset exit non-zero.
+
+**Model unable to run on schematics.** The model's read decks preset nodes by their extracted names (xslice0.xcol_q0), which the schematic hierarchy does not have, so `--schematic` runs of the model stop at the first .ic. The model runs on the drawn cells only.
+
+**Read of a 0 past the end of the window.** With le waiting for the completion of all four bits, the transistor read of a 0 at ss_cold put dout0 through half at 4.44 ns after clk, after the read check at 4.4 ns. The model left its access error out, as it should, and the read decks now run to 6 ns after the edge, the read access limit.
 
 ## Self-test engine
 

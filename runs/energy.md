@@ -77,3 +77,46 @@ of a cycle as below (pJ a cycle, averaged over the 16 writes and the 16 reads of
 The flops cost most. Their first stages follow the pins, which the bench changes twice in every low phase, and
 their outputs drive the decoder and data lines once a cycle. The next step toward the 10 % is in the control,
 since the columns' full bitline swing within 0.4 ns of the wordline leaves little to gain in the array.
+
+## Periphery timing and leakage
+
+The wordline enable now waits for a replica of the address path, le for the sense amplifiers' completion, every
+pmos that is off in standby is 0.18 um long, and the address, data and we lines carry the wire estimates of the
+drawn macro. Each of these costs energy, so the control was reworked for its access cycles at the same time.
+The control bench gives the control's own supply energy, averaged over its two writes and two reads at tt
+(`signoff sim signoff/girb.toml control --corner tt -j 1`), after each step:
+
+| Step | Design | Control, pJ an access |
+|---|---|---|
+| before | the committed control, without wire estimates | 2.134 |
+| before | the committed control, with the wire estimates | 2.312 |
+| 1 | replica, completion le, second stages, timer and pch_b on the access clock, 0.18 um pmos, wire estimates | 2.475 |
+| 2 | pass gates of the input latches driven by the pins, input buffers removed | 2.182 |
+| 3 | cs latch without buffer, timer of four stages, smaller busy inverter and open nor | 2.105 |
+| 4 | data flops with one output, smaller pch_b nand and completion nor, wl_en and se inverters 3x | 2.030 |
+| 5 | flop output pmos 1.26 um, smaller cs latch output, access inverter 3x | 1.985 |
+| 6 | data flops' second stages clocked in writes only | 1.919 |
+| 7 | starved timer stages | 1.878 |
+| 8 | latch feedback without its busy nmos | 1.856 |
+| 9 | wl_en and le nands on clk | 1.836 |
+| 10 | flop output pmos 0.84 um | 1.810 |
+| 11 | keeper cross pmos 0.55 um | 1.785 |
+| 12 | final | 1.775 (write 1.671, read 1.880) |
+
+| Attempt | Design | energy_pj | Result | Command |
+|---|---|---|---|---|
+| 5 | the control of step 12, decoders and slices with 0.18 um pmos, completion lines | 3.790 | met, 5 % margin, 3.6 pJ missed | `signoff sim signoff/girb.toml macro --corner tt --at temp=27 -j 1 --out build/lead/macro_tt1` |
+
+A copy of the macro deck of attempt 5 with one supply for each block splits an access as below (pJ an access,
+tt).
+
+| Block | Attempt 5 | On the extracted slices before |
+|---|---|---|
+| control | 1.79 | 2.18 |
+| row and column decoders | 0.51 | 0.41 |
+| slices and columns | 1.48 | 1.32 |
+
+The control saved 0.39 pJ. The decoders gained 0.10 pJ from their wider drivers, whose 0.18 um pmos carry more
+gate for the same drive, and the slices 0.16 pJ from the completion gate and its 90 um line in every read and
+from the longer pmos of the decision inverters and the dout buffer. The idle cycles of the same run cost
+0.257 pJ each, against 0.70 pJ before the access clock stopped with cs.
