@@ -13,17 +13,19 @@ Girb is a 64-word by 4-bit synchronous 6T SRAM macro in SKY130, built from nfet_
 | addr[5:0] | in | Row addr[5:2], mux position addr[1:0] |
 | din[3:0] | in | Write data |
 | dout[3:0] | out | Read data, held until the next read |
-| vdd, vss | supply | 1.8 V nominal, 1.62 to 1.98 V, one supply for the array and the periphery |
+| vdd | supply | Periphery supply, 1.8 V nominal, 1.62 to 1.98 V |
+| vdd_array | supply | Supply of the bit cells and the bitline precharge, at the level of vdd, kept apart so that array standby can be measured |
+| vss | supply | Ground |
 
 ## Operation
 
 Every access starts at the rising edge of clk, where cs, we, addr and din are sampled. we, addr and din pass through a latch, transparent only while clk is low and precharge is on, and a second stage that changes once a cycle just after the rising edge. cs has the latch alone, because it gates the access at the edge itself.
 
-In the high phase the addressed wordline is high. In a write the write driver pulls one bitline of the addressed column low through the NMOS write leg of the mux. In a read the cell discharges one bitline, the PMOS read leg passes the split to the sense lines, and se from the inverter delay chain fires the current-controlled latch. The hold latch takes the result before se falls, because the sense amplifier resets its outputs high while se is low, and it drives dout until the next read.
+In the high phase the addressed wordline is high. In a write the write driver pulls one bitline of the addressed column low through the NMOS write leg of the mux. In a read the cell discharges one bitline, the PMOS read leg passes the split to the sense lines, and se from the inverter delay chain fires the current-controlled latch. The wordline enable waits for precharge off and for a replica of the address path, so no wordline rises before the address has settled at the decoders. Each sense amplifier reports its decision on pending, and the hold latch takes the result only once all four bits have decided, and before se falls, because the sense amplifier resets its outputs high while se is low. It drives dout until the next read.
 
 In the low phase the wordline is low and the precharge restores the bitlines and the sense lines to vdd. The input latches reopen only once precharge is back on, after every wordline, wen and wsel has fallen.
 
-A cycle with cs low does nothing. No wordline, strobe or select moves, precharge stays on and dout holds.
+A cycle with cs low does nothing. The internal access clock stays low, so no second stage, timer, wordline, strobe or select moves, precharge stays on and dout holds.
 
 ## Timing
 
@@ -40,12 +42,12 @@ The figures below are the macro bench's at each place where `signoff run signoff
 
 | Corner | Process, supply, temperature | Clock to data (ns) | Energy per access (pJ) | Split at se (mV) |
 |---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 2.33 | 3.93 | 764 |
-| ss_cold | ss, 1.62 V, -40 C, res and cap high | 3.44 | 3.03 | 522 |
-| ss_cold at 85 C | ss, 1.62 V, 85 C, res and cap high | 3.44 | 3.21 | 680 |
-| ff_hot | ff, 1.98 V, 85 C, res and cap low | 1.75 | 5.43 | 1011 |
-| sf_hot | sf, 1.62 V, 85 C | 2.97 | 3.15 | 682 |
-| fs_hot | fs, 1.62 V, 85 C | 2.93 | 3.38 | 777 |
+| tt | tt, 1.8 V, 27 C | 3.07 | 3.79 | 766 |
+| ss_cold | ss, 1.62 V, -40 C, res and cap high | 4.86 | 2.96 | 526 |
+| ss_cold at 85 C | ss, 1.62 V, 85 C, res and cap high | 4.75 | 3.11 | 692 |
+| ff_hot | ff, 1.98 V, 85 C, res and cap low | 2.26 | 4.88 | 993 |
+| sf_hot | sf, 1.62 V, 85 C | 3.91 | 3.01 | 661 |
+| fs_hot | fs, 1.62 V, 85 C | 3.93 | 3.23 | 798 |
 
 ## Results
 
@@ -69,14 +71,14 @@ Figures from `signoff run signoff/girb.toml` (signoff 1.6c), verdict OPEN.
 |---|---|---|---|---|---|---|---|---|
 | Checkerboard and inverse written and read back at 50 MHz, typical (correct bits of 128) (macro_typical) | at least 128 | 128 |  |  |  |  | extracted slices and columns, schematic control and decoders | met |
 | Checkerboard and inverse written and read back at 50 MHz, every corner, slice extracted (correct bits of 128) (macro_corners) | at least 128 | 128 | 128 | 128 | 128 | 128 | extracted slices and columns, schematic control and decoders | met |
-| Clock-to-data read access, worst corner (ss, 1.62 V, -40 C and 85 C), extracted (read_access) | at most 6 ns |  | 3.44 (85 C) |  |  |  | extracted slices and columns, schematic control and decoders | met |
+| Clock-to-data read access, worst corner (ss, 1.62 V, -40 C and 85 C), extracted (read_access) | at most 6 ns |  | 4.86 (-40 C) |  |  |  | extracted slices and columns, schematic control and decoders | met |
 | Read static noise margin, worst corner (schematic) (read_snm) | at least 150 mV | 340 | 360 | 278 | 237 | 379 | schematic bit cell | met |
 | Read static noise margin, mean minus 3 sigma of 100 mismatch seeds, typical (schematic) (read_snm_mismatch) | at least 50 mV | 232 |  |  |  |  | schematic bit cell | met |
 | Write margin, bitline trip voltage with the wordline high, worst corner (schematic) (write_margin) | at least 300 mV | 705 | 529 | 871 | 735 | 454 | schematic bit cell | met |
-| Sense offset over bitline split at the sense-enable edge, sigma of 50 seeds, worst corner, extracted (at most 1/6: a split of at least 6 offset sigma) (sense_margin) | at most 0.167 | 0.0368 | 0.0582 | 0.0277 | 0.0417 | 0.0329 | extracted slice and sense amplifier, schematic control and decoders | met |
+| Sense offset over bitline split at the sense-enable edge, sigma of 50 seeds, worst corner, extracted (at most 1/6: a split of at least 6 offset sigma) (sense_margin) | at most 0.167 | 0.0364 | 0.0558 | 0.0279 | 0.0417 | 0.032 | extracted slice and sense amplifier, schematic control and decoders | met |
 | Array standby current, wordlines low and bitlines precharged, ff 1.98 V 85 C (standby) | at most 1000 nA |  |  | 107 |  |  | extracted slices and columns, schematic control and decoders | met |
-| Energy per access from the macro supply, read and write averaged, typical 1.8 V 27 C (access_energy) | at most 4 pJ | 3.93 |  |  |  |  | extracted slices and columns, schematic control and decoders | met |
-| Read-error model access time against the extracted slice, typical (model_access) | at most 15 % | 0.182 |  |  |  |  | model against an extracted read | met |
+| Energy per access from the macro supply, read and write averaged, typical 1.8 V 27 C (access_energy) | at most 4 pJ | 3.79 |  |  |  |  | extracted slices and columns, schematic control and decoders | met |
+| Read-error model access time against the extracted slice, typical (model_access) | at most 15 % | 0.557 |  |  |  |  | model against extracted reads of both polarities | met |
 | March C- engine, self-checking bench around the macro model: failed checks (bist_bench) | at most 0 | 0 |  |  |  |  | logic | met |
 | March C- engine, reset test in Icarus: outputs unknown after reset (bist_reset) | at most 0 | 0 |  |  |  |  | logic | met |
 | March C- engine through the stock OpenROAD flow: routing violations (bist_route) | at most 0 | 0 |  |  |  |  | logic | met |
@@ -103,12 +105,19 @@ These rows hold the cycle order, the idle cycle and the pattern checks that the 
 | Cells of the macro bench that differ from the pattern after each idle cycle, after the first pass and at the end (cells_kept) | 0 cells | 0 | 0 | 0 | 0 | 0 | extracted slices and columns, schematic control and decoders | met |
 | dout edges outside the read cycles of the macro bench, idle cycles included (idle_dout_held) | 0 | 0 | 0 | 0 | 0 | 0 | extracted slices and columns, schematic control and decoders | met |
 | Cycle with cs low: no wordline, strobe or select moves, and the input latches stay closed through the high phase (idle_quiet) | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic control and decoders | met |
-| Input latches reopen after every wordline, wen and wsel is below 10 % of vdd (reopen_margin) | at least 100 ps | 745 | 1173 | 550 | 1052 | 901 | schematic control and decoders | met |
-| Precharge off before any wordline rises (precharge_lead) | at least 100 ps | 388 | 602 | 294 | 471 | 499 | schematic control and decoders | met |
+| Input latches reopen after every wordline, wen and wsel is below 10 % of vdd (reopen_margin) | at least 100 ps | 734 | 1289 | 483 | 1046 | 912 | schematic control and decoders | met |
+| Precharge off before any wordline rises (precharge_lead) | at least 100 ps | 774 | 1220 | 562 | 951 | 1012 | schematic control and decoders | met |
 | Every latched input equals the value presented before the edge, inputs changed 0.15 ns after it (input_hold) | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic control and decoders | met |
+| Every address, data and we line settled at the decoder inputs before wl_en reaches 10 %, with the drawn macro's wire estimates (negative when a line is late) (input_lead) | at least 100 ps | 272 | 438 | 193 | 354 | 319 | schematic control and decoders | met |
+| Lead of the address, data and we lines over wl_en, mean less 3 sigma of 50 mismatch seeds, ff 1.98 V 85 C (input_lead_mismatch) | at least 100 ps |  |  | 152 |  |  | schematic control and decoders | met |
+| Highest excursion of a wordline outside its own access (10 % of the lowest supply, 1.62 V) (wrong_row) | at most 162 mV | 0.455 | 0.354 | 0.586 | 0.388 | 0.444 | schematic control and decoders | met |
+| Each access of the control bench fires its own row, select and strobes, and only those (select_ok) | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic control and decoders | met |
+| Hold latch enable after the sense amplifiers decide: the last bit's one or zero past 90 % to le at 10 %, worst read of the macro bench (le_after_decision) | at least 50 ps | 141 | 237 | 90.9 | 185 | 164 | extracted slices and columns, schematic control and decoders | met |
+| Supply energy of a cycle with cs low, the macro bench's two idle cycles averaged, typical (idle_energy) | at most 0.3 pJ | 0.257 |  |  |  |  | extracted slices and columns, schematic control and decoders | met |
+| Standby current of the whole macro, every supply, wordlines low and bitlines precharged (macro_standby) | at most 1000 nA | 13.5 |  | 229 |  |  | extracted slices and columns, schematic control and decoders | met |
 | One bit cell's leakage with junctions, wordline low and bitlines high (cell_leakage) | at most 3 nA |  |  | 0.42 |  |  | schematic bit cell | met |
 | One column writes and reads back both values, driven on the plan's cycle timing (column_read_write) | at least 1 | 1 | 1 | 1 | 1 | 1 | extracted columns, write driver and sense amplifier | met |
-| Read-error model, split less droop at the se edge over the offset and noise sigma, typical (6 is one failure in 1e9 reads) (model_read_margin) | at least 6 | 27.5 |  |  |  |  | model against an extracted read | met |
+| Read-error model, split less droop at the se edge over the offset and noise sigma, typical (6 is one failure in 1e9 reads) (model_read_margin) | at least 6 | 28.7 |  |  |  |  | model against extracted reads of both polarities | met |
 
 ### Array configuration
 
@@ -132,27 +141,27 @@ In the same run DRC passed, LVS passed and extraction passed.
 
 ## Read-error model
 
-The read-error model predicts the access time and the read-failure probability at a corner from block simulations at that corner: the wordline and se times and the split at the sense lines from a read of the extracted slice with the control and a row driver around it, the sense offset sigma from seeded offset samples, the leakage of the unselected cells of a column as a droop of the line that should stay high, and the sense amplifier's input-referred noise. The noise is an estimate from a .noise run, because ngspice has no periodic noise analysis. The access time is t_se + t_sense(split(t_se)) + t_out, and the failure probability of one read is the Gaussian tail of the offset and noise beyond the split less the droop. The model is compared with a transistor read of the extracted slice at the same corner.
+The read-error model predicts the access time and the read-failure probability of a read of each polarity at a corner from block simulations at that corner: the wordline and se times and the split at the sense lines from two reads of the extracted slice with the control and a row driver around it, one of a 1 and one of a 0, the sense offset mean and sigma from seeded offset samples, the leakage of the unselected cells of a column as a droop of the line that should stay high, and the sense amplifier's input-referred noise. The noise is an estimate from a .noise run, because ngspice has no periodic noise analysis. The access time is t_se + t_sense(split(t_se)) + t_out for each polarity, and the failure probability of one read is the Gaussian tail of the offset and noise beyond the split less the droop, with the offset mean taken against the read of a 1 and for the read of a 0 when it is positive, and the lesser margin of the two. Each polarity is compared with its own transistor read of the extracted slice at the same corner, and the model error is the worse of the two.
 
 The figures come from runs/model.md (made by `make model`).
 
-| Corner | Failure probability of one read | Margin (sigma) | wl to se (ns) | wl to se for one failure in 1e9 reads (ns) | Access, model (ns) | Access, transistor read (ns) | Model error (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 4.0e-167 | 27.5 | 0.641 | 0.105 | 1.84 | 1.85 | 0.182 |
-| ss_cold | 5.0e-70 | 17.6 | 0.903 | 0.182 | 2.68 | 2.68 | 0.25 |
-| ff_hot | below 1e-300 | 37.6 | 0.52 | 0.0685 | 1.46 | 1.46 | 0.0503 |
-| sf_hot | 1.0e-128 | 24.1 | 0.903 | 0.129 | 2.38 | 2.38 | 0.0363 |
-| fs_hot | 1.6e-218 | 31.5 | 0.838 | 0.148 | 2.33 | 2.34 | 0.18 |
+| Corner | Failure probability of one read | Margin, read of 1 (sigma) | Margin, read of 0 (sigma) | wl to se (ns) | wl to se for one failure in 1e9 reads (ns) | Access of 1, model (ns) | Access of 1, transistor read (ns) | Access of 0, model (ns) | Access of 0, transistor read (ns) | Model error, worse polarity (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.2e-181 | 28.7 | 29.1 | 0.631 | 0.102 | 2.9 | 2.88 | 2.92 | 2.91 | 0.557 |
+| ss_cold | 9.5e-77 | 18.5 | 19.1 | 1.03 | 0.176 | 4.57 | 4.55 | 4.64 | 4.62 | 0.558 |
+| ff_hot | below 1e-300 | 37.7 | 38.3 | 0.462 | 0.07 | 2.15 | 2.13 | 2.15 | 2.15 | 0.628 |
+| sf_hot | 2.0e-136 | 24.8 | 24.9 | 0.853 | 0.126 | 3.68 | 3.66 | 3.69 | 3.68 | 0.549 |
+| fs_hot | 3.2e-233 | 32.6 | 33.5 | 0.837 | 0.144 | 3.69 | 3.68 | 3.69 | 3.67 | 0.542 |
 
 The model's inputs at each corner:
 
-| Corner | Wordline from clk (ns) | se from clk (ns) | Split at se (mV) | Droop (mV) | Offset sigma (mV) | Noise, estimate (mV) |
-|---|---|---|---|---|---|---|
-| tt | 0.749 | 1.39 | 806 | 3.2e-05 | 29.3 | 0.83 |
-| ss_cold | 1.1 | 2 | 547 | 0 | 31 | 0.664 |
-| ff_hot | 0.591 | 1.11 | 1057 | 0.00338 | 28.1 | 0.999 |
-| sf_hot | 0.89 | 1.79 | 709 | 0.00786 | 29.4 | 0.962 |
-| fs_hot | 0.914 | 1.75 | 832 | 8.39e-05 | 26.4 | 0.881 |
+| Corner | Wordline from clk (ns) | se from clk (ns) | Split at se, read of 1 (mV) | Split at se, read of 0 (mV) | Droop (mV) | Offset mean (mV) | Offset sigma (mV) | Noise, estimate (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.25 | 1.88 | 793 | 792 | 3.17e-05 | 5.74 | 27.4 | 0.744 |
+| ss_cold | 1.96 | 3 | 547 | 547 | 0 | 8.95 | 29.1 | 0.585 |
+| ff_hot | 0.941 | 1.4 | 1014 | 1007 | 0.00308 | 12 | 26.6 | 0.896 |
+| sf_hot | 1.56 | 2.42 | 688 | 683 | 0.0075 | 3.66 | 27.6 | 0.849 |
+| fs_hot | 1.52 | 2.36 | 818 | 817 | 4.19e-05 | 11.2 | 24.7 | 0.791 |
 
 The specification's row model_access asks for a model error of at most 15 % at tt.
 
@@ -187,10 +196,10 @@ The area is reported only, and the specification sets no limit on it. The sizes 
 | bit cell, drawn pitch | 5.45 | 0.96 | 5.23 | girb/layout_column.py |
 | bit cell, rewritten area equations | 1.5 | 2.415 | 3.62 | girb/area.py |
 | column | 5.45 | 22.995 | 125 | drawn, run of array |
-| write driver | 8 | 5.98 | 47.8 | drawn, run of array |
-| sense amplifier | 8 | 16.7 | 134 | drawn, run of array |
-| slice | 9.465 | 46.025 | 436 | drawn, run of slice |
-| 16 by 16 array | 88.565 | 51.56 | 4566 | drawn, run of array |
+| write driver | 8.86 | 6.3 | 55.8 | drawn, run of array |
+| sense amplifier | 8.86 | 17.15 | 152 | drawn, run of array |
+| slice | 10.325 | 46.795 | 483 | drawn, run of slice |
+| 16 by 16 array | 88.565 | 52.33 | 4635 | drawn, run of array |
 
 The 256 bit cells take 29 % of the drawn array, whose periphery holds the precharge, the mux legs, the write drivers and the sense amplifiers.
 
@@ -237,11 +246,11 @@ Girb has no feedback amplifier and no self-biased block, so no stability or star
 
 ## Runs
 
-Every figure above names the run that made it. The sign-off reports give no date or commit, so the datasheet names the project commit at which it was written: 5eb351a.
+Every figure above names the run that made it. The sign-off reports give no date or commit, so the datasheet names the project commit at which it was written: 7adfa97.
 
 | Run | Kind | Verdict | Checks not run | Source inputs against the checkout |
 |---|---|---|---|---|
-| `signoff run signoff/girb.toml` (signoff 1.6c) | models | OPEN | none | all 23 unchanged |
+| `signoff run signoff/girb.toml` (signoff 1.6c) | models | OPEN | none | all 25 unchanged |
 | `signoff run signoff/array.toml` (signoff 1.6c) | analog | PASS | none | all 8 unchanged |
 | `signoff run signoff/slice.toml` (signoff 1.6c) | analog | PASS | none | all 9 unchanged |
 
