@@ -57,13 +57,17 @@ butterfly:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, printed in turn once all have ended
+# the configurations run side by side, each into its own log, printed in turn once all have ended; a macro
+# bench run holds about 2 GB, so girb gets GIRB_JOBS cores and each drawn configuration one, which keeps
+# every run of the three together under 24 GB
+GIRB_JOBS ?= 7
 signoff: netlists gds
 	mkdir -p build/logs
 	status=0; runs=""; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  name=$$(basename $$config .toml); \
-	  $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  case $$name in girb) jobs=$(GIRB_JOBS);; *) jobs=1;; esac; \
+	  $(SIGNOFF) run -j $$jobs $$config > build/logs/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
 	for run in $$runs; do \
 	  wait $${run%%:*} || status=1; \

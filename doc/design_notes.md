@@ -64,6 +64,8 @@ Each failure met while designing Girb, with its cause and the fix. Figures name 
 
 **Subcircuit expansion of the macro.** With the levels nested (macro, core, slice, column, bit cell, half cell), ngspice spent 157 s expanding the macro's subcircuits before simulating, against 4 s with the macro typed flat down to the leaves. circuits/girb.sp was then typed flat down to the leaves. Since the slice is drawn, the macro instantiates four slices and twelve columns, each a flat extraction, so it nests two levels only.
 
+**Macro run killed for memory in CI.** With the three configurations started together, each on all eight cores, the macro bench run at tt was killed by the kernel's out-of-memory killer (2.0 GB resident) and seven rows of girb gave no value. A macro run holds about 2 GB, mostly the saved cell nodes of its checkpoints, and the machine has 24 GB. `make signoff` now gives girb seven cores and each drawn configuration one.
+
 ## Layout
 
 **Poly contact too close to p diffusion.** Poly contacts placed at licon.14's 0.19 um from p diffusion passed the KLayout deck and failed Magic, which also asks for the psdm enclosure of the diffusion (licon.9 plus psdm.5a, 0.235 um). The cross-coupling pads of the bit cell and the p-side gate pads of the periphery now sit 0.235 um or more from p diffusion.
