@@ -14,9 +14,8 @@ from scipy.special import log_ndtr, ndtri
 
 from girb.macro import crossings
 from girb.sense import SPICE_INIT, SampleError, figures, simulate, wrapped
-from girb.stimulus import PERIOD_NS
+from girb.stimulus import MODEL_READ_NAMES as READ_NAMES, PERIOD_NS
 
-READ_NAMES = {1: "model_read", 0: "model_read_zero"}
 READ_DECKS = {value: Path(f"benches/{name}.sp") for value, name in READ_NAMES.items()}
 POLARITIES = {1: "one", 0: "zero"}
 DROOP_DECK = Path("benches/model_droop.sp")
