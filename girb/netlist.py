@@ -39,6 +39,24 @@ def column():
     return "\n".join(lines) + "\n"
 
 
+# cells of the replica column that discharge its bitline; the rest are tied off with their wordlines at vss
+REPLICA_CELLS = 4
+
+
+def replica_column():
+    """The column with every cell's qb tied to vdd, so that q holds 0 whatever the power-up state. Rows 0 to
+    REPLICA_CELLS - 1 open on replica_wl and pull replica_bl low; the mux leg stays off and only loads it."""
+    lines = [GENERATED, ".subckt replica_column replica_bl replica_wl pch_b vdd vss"]
+    for row in range(ROWS):
+        wordline = "replica_wl" if row < REPLICA_CELLS else "vss"
+        lines.append(f"xa{row} replica_bl {wordline} vdd q{row} vdd vss halfcell")
+        lines.append(f"xb{row} blb {wordline} q{row} vdd vdd vss halfcell")
+    lines.append("xpre replica_bl blb pch_b vdd precharge")
+    lines.append("xmux replica_bl blb rbl rblb wbl wblb vdd vss vdd vss colmux")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def slice_():
     lines = [
         GENERATED,
@@ -191,7 +209,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="circuits", type=Path)
     args = parser.parse_args()
-    for name, text in (("column", column()), ("slice", slice_()), ("array", array()), ("girb", top())):
+    for name, text in (("column", column()), ("replica_column", replica_column()), ("slice", slice_()), ("array", array()), ("girb", top())):
         (args.out / f"{name}.sp").write_text(text)
 
 
