@@ -57,12 +57,12 @@ eone2 one2 0 decide2 0 1
 vzero2 zero2 0 0
 vone3 one3 0 0
 ezero3 zero3 0 decide3 0 1
-xpend0 one0 zero0 pending0 vdd 0 completion
-xpend1 one1 zero1 pending1 vdd 0 completion
-xpend2 one2 zero2 pending2 vdd 0 completion
-xpend3 one3 zero3 pending3 vdd 0 completion
+xpend0 one0 zero0 pending0 vdd 0 pending_copy
+xpend1 one1 zero1 pending1 vdd 0 pending_copy
+xpend2 one2 zero2 pending2 vdd 0 pending_copy
+xpend3 one3 zero3 pending3 vdd 0 pending_copy
 
-.subckt completion one zero pending vdd vss
+.subckt pending_copy one zero pending vdd vss
 * the sense amplifier's completion nor2, at its sizes in sense_amp
 xn1 pending one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn2 pending zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -70,9 +70,12 @@ xp1 mid one vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xp2 pending zero mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-xdut clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 pending0 pending1 pending2 pending3
+xdut clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
 + a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3
-+ pch_b wl_en rd_en wr_en wen se le vdd_ctl 0 control
++ pch_b wl_en rd_en wr_en wen vdd_ctl 0 control
+xreplica replica_bl replica_wl pch_b vdd 0 replica_column
+xtimer rd_en replica_bl replica_wl se vdd_ctl 0 sense_timer
+xdone clk pending0 pending1 pending2 pending3 le vdd_ctl 0 completion
 xrow a2 a3 a4 a5 a2_b a3_b a4_b a5_b wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 xcol a0 a1 a0_b a1_b rd_en wr_en rsel_b0 rsel_b1 rsel_b2 rsel_b3
@@ -81,9 +84,9 @@ xcol a0 a1 a0_b a1_b rd_en wr_en rsel_b0 rsel_b1 rsel_b2 rsel_b3
 * next stages
 * pch_b: 16 precharge cells (2.5 um of pmos gate each), 4 sense amplifier precharges (2.1 um), wire across 16 columns
 cpch pch_b 0 70f
-* se: 4 sense amplifier tails and resets, and wire; le: 4 hold latch gate pairs, and wire
-cse se 0 20f
-cle le 0 12f
+* se: 4 sense amplifier tails and resets; le: 4 hold latch gate pairs (their wires are in the blocks)
+cse se 0 13f
+cle le 0 5f
 * wen: two nand inputs in each of 4 write drivers, and wire; d0 to d3: one write driver data input, 3.1 um of gate
 cwen wen 0 22f
 cd0 d0 0 5f

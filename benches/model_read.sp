@@ -4,9 +4,12 @@ girb model read: wordline, sense enable, sense lines and dout of one read of 1
 * control, row driver and bit 0 as in the macro; the other bits keep their periphery,
 * columns and the cells of the read row as leaves, which load the wordline and the selects
 .subckt model_read clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 dout0 dout1 dout2 dout3 vdd_array vdd vss
-xctl clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 pending0 pending1 pending2 pending3 a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3 pch_b wl_en rd_en wr_en wen se le vdd vss control
+xctl clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3 pch_b wl_en rd_en wr_en wen vdd vss control
 xrow a2 a3 a4 a5 a2_b a3_b a4_b a5_b wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 xcdec a0 a1 a0_b a1_b rd_en wr_en rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 vdd vss column_decoder
+xreplica replica_bl replica_wl pch_b vdd_array vss replica_column
+xtimer rd_en replica_bl replica_wl se vdd vss sense_timer
+xdone clk pending0 pending1 pending2 pending3 le vdd vss completion
 xslice0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 d0 wen se le dout0 pending0 rbl0 rblb0 wbl0 wblb0 vdd_array vdd vss slice
 crbl0 rbl0 vss 2.25f
 crblb0 rblb0 vss 2.25f

@@ -1,7 +1,7 @@
-* girb control: input latches and flops, replica-timed wordline enable, completion-timed hold latch enable
-.subckt control clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 pending0 pending1 pending2 pending3
+* girb control: input latches and flops, replica-timed wordline enable, precharge timer
+.subckt control clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
 + a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3
-+ pch_b wl_en rd_en wr_en wen se le vdd vss
++ pch_b wl_en rd_en wr_en wen vdd vss
 
 * latch enable
 * the latches close on the clk pin itself (pmos side) and one nor later (nmos side),
@@ -53,29 +53,19 @@ xpch access_b t3 pch_b vdd vss control_nand2_pch
 * latched cs low already holds pch_b low
 xgo_n clk pch_b ready go_b vdd vss control_nand3
 xwl_en go_b wl_en vdd vss control_inv3
-xrd_n wl_en we_lb rd_b vdd vss control_nand2
-xrd rd_b rd_en vdd vss control_inv
+xrd_n wl_en we_lb rd_b vdd vss control_nand2_x2
+* rd_en also runs to the sense timer at the far end of the array
+xrd rd_b rd_en vdd vss control_inv3
 xwr_n wl_en we_l wr_b vdd vss control_nand2
 xwr wr_b wr_en vdd vss control_inv
 xwen_n wl_en we_l wen_b vdd vss control_nand2
 xwen wen_b wen vdd vss control_inv2
 
-* timer chain from wl_en
+* timer chain from wl_en, which holds precharge off and the latches closed until the wordline has fallen
 xt1 wl_en t1 vdd vss control_delay
 xt2 t1 t2 vdd vss control_delay
 xt3 t2 t3 vdd vss control_delay
 xt4 t3 timer vdd vss control_delay
-
-* sense enable in reads, falls one stage after precharge is back on
-xse_n timer we_lb se_b vdd vss control_nand2
-xse se_b se vdd vss control_inv3
-
-* hold latch enable
-* up once all four sense amplifiers have decided, down at the clk fall before se falls
-xdone01 pending0 pending1 done01 vdd vss control_nor2
-xdone23 pending2 pending3 done23 vdd vss control_nor2
-xle_n clk done01 done23 le_b vdd vss control_nand3
-xle le_b le vdd vss control_inv2
 
 * wire estimates for the drawn macro, all at 0.15 fF/um
 * the control sits below the row decoder at the array's corner, beside the column periphery
@@ -118,16 +108,11 @@ cd1 d1 vss 7.7f
 cd2 d2 vss 11f
 cd3 d3 vss 14.4f
 
-* completion lines back from the four sense amplifiers, 90 um
-cpending0 pending0 vss 13.5f
-cpending1 pending1 vss 13.5f
-cpending2 pending2 vss 13.5f
-cpending3 pending3 vss 13.5f
+* rd_en along the column periphery to the sense timer, 90 um
+crd_en rd_en vss 13.5f
 
 * strobes across the 16 columns, 50 um
 cpch_b pch_b vss 8f
-cse se vss 7f
-cle le vss 7f
 cwen wen vss 7f
 .ends
 
@@ -315,13 +300,13 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
-* 2x inverter for busy, wen and le, 20 to 30 fF
+* 2x inverter for busy, wen and rd_en, 20 to 30 fF
 .subckt control_inv2 a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends
 
-* 3x inverter for access, wl_en and se, 27 to 42 fF
+* 3x inverter for access and wl_en, 27 to 42 fF
 .subckt control_inv3 a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62

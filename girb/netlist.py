@@ -129,10 +129,12 @@ def periphery_lines():
     rsel = " ".join(f"rsel_b{m}" for m in range(MUX))
     wsel = " ".join(f"wsel{m}" for m in range(MUX))
     return [
-        f"xctl clk cs we {address} {data_in} {pending()} {latched} {latched_b} {data} "
-        "pch_b wl_en rd_en wr_en wen se le vdd vss control",
+        f"xctl clk cs we {address} {data_in} {latched} {latched_b} {data} pch_b wl_en rd_en wr_en wen vdd vss control",
         f"xrow a2 a3 a4 a5 a2_b a3_b a4_b a5_b wl_en {wordlines()} vdd vss row_decoder",
         f"xcdec a0 a1 a0_b a1_b rd_en wr_en {rsel} {wsel} vdd vss column_decoder",
+        "xreplica replica_bl replica_wl pch_b vdd_array vss replica_column",
+        "xtimer rd_en replica_bl replica_wl se vdd vss sense_timer",
+        f"xdone clk {pending()} le vdd vss completion",
     ]
 
 
