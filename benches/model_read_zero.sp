@@ -371,34 +371,34 @@ xload3 dout3 0 0 vdd vdd dout3_next sky130_fd_sc_hd__inv_2
 .csparam half={vdd/2}
 
 .control
-save v(clk) v(xdut.wl5) v(xdut.se) v(xdut.le) v(xdut.rbl0) v(xdut.rblb0) v(dout0) v(xdut.xslice0.xsa_one)
-save v(xdut.xslice0.xsa_zero) v(xdut.xslice0.xsa_hold) v(xdut.xslice0.xsa_hold_b) v(dout1) v(dout2) v(dout3) v(xdut.xslice0.xcol_q0) v(xdut.xslice0.xcol_qb0)
-save v(xdut.xslice0.xcol_q1) v(xdut.xslice0.xcol_qb1) v(xdut.xslice0.xcol_q2) v(xdut.xslice0.xcol_qb2) v(xdut.xslice0.xcol_q3) v(xdut.xslice0.xcol_qb3) v(xdut.xslice0.xcol_q4) v(xdut.xslice0.xcol_qb4)
-save v(xdut.xslice0.xcol_q5) v(xdut.xslice0.xcol_qb5) v(xdut.xslice0.xcol_q6) v(xdut.xslice0.xcol_qb6) v(xdut.xslice0.xcol_q7) v(xdut.xslice0.xcol_qb7) v(xdut.xslice0.xcol_q8) v(xdut.xslice0.xcol_qb8)
-save v(xdut.xslice0.xcol_q9) v(xdut.xslice0.xcol_qb9) v(xdut.xslice0.xcol_q10) v(xdut.xslice0.xcol_qb10) v(xdut.xslice0.xcol_q11) v(xdut.xslice0.xcol_qb11) v(xdut.xslice0.xcol_q12) v(xdut.xslice0.xcol_qb12)
-save v(xdut.xslice0.xcol_q13) v(xdut.xslice0.xcol_qb13) v(xdut.xslice0.xcol_q14) v(xdut.xslice0.xcol_qb14) v(xdut.xslice0.xcol_q15) v(xdut.xslice0.xcol_qb15) v(xdut.xcol1.q0) v(xdut.xcol1.qb0)
-save v(xdut.xcol1.q1) v(xdut.xcol1.qb1) v(xdut.xcol1.q2) v(xdut.xcol1.qb2) v(xdut.xcol1.q3) v(xdut.xcol1.qb3) v(xdut.xcol1.q4) v(xdut.xcol1.qb4)
-save v(xdut.xcol1.q5) v(xdut.xcol1.qb5) v(xdut.xcol1.q6) v(xdut.xcol1.qb6) v(xdut.xcol1.q7) v(xdut.xcol1.qb7) v(xdut.xcol1.q8) v(xdut.xcol1.qb8)
-save v(xdut.xcol1.q9) v(xdut.xcol1.qb9) v(xdut.xcol1.q10) v(xdut.xcol1.qb10) v(xdut.xcol1.q11) v(xdut.xcol1.qb11) v(xdut.xcol1.q12) v(xdut.xcol1.qb12)
-save v(xdut.xcol1.q13) v(xdut.xcol1.qb13) v(xdut.xcol1.q14) v(xdut.xcol1.qb14) v(xdut.xcol1.q15) v(xdut.xcol1.qb15) v(xdut.xcol2.q0) v(xdut.xcol2.qb0)
-save v(xdut.xcol2.q1) v(xdut.xcol2.qb1) v(xdut.xcol2.q2) v(xdut.xcol2.qb2) v(xdut.xcol2.q3) v(xdut.xcol2.qb3) v(xdut.xcol2.q4) v(xdut.xcol2.qb4)
-save v(xdut.xcol2.q5) v(xdut.xcol2.qb5) v(xdut.xcol2.q6) v(xdut.xcol2.qb6) v(xdut.xcol2.q7) v(xdut.xcol2.qb7) v(xdut.xcol2.q8) v(xdut.xcol2.qb8)
-save v(xdut.xcol2.q9) v(xdut.xcol2.qb9) v(xdut.xcol2.q10) v(xdut.xcol2.qb10) v(xdut.xcol2.q11) v(xdut.xcol2.qb11) v(xdut.xcol2.q12) v(xdut.xcol2.qb12)
-save v(xdut.xcol2.q13) v(xdut.xcol2.qb13) v(xdut.xcol2.q14) v(xdut.xcol2.qb14) v(xdut.xcol2.q15) v(xdut.xcol2.qb15) v(xdut.xcol3.q0) v(xdut.xcol3.qb0)
-save v(xdut.xcol3.q1) v(xdut.xcol3.qb1) v(xdut.xcol3.q2) v(xdut.xcol3.qb2) v(xdut.xcol3.q3) v(xdut.xcol3.qb3) v(xdut.xcol3.q4) v(xdut.xcol3.qb4)
-save v(xdut.xcol3.q5) v(xdut.xcol3.qb5) v(xdut.xcol3.q6) v(xdut.xcol3.qb6) v(xdut.xcol3.q7) v(xdut.xcol3.qb7) v(xdut.xcol3.q8) v(xdut.xcol3.qb8)
-save v(xdut.xcol3.q9) v(xdut.xcol3.qb9) v(xdut.xcol3.q10) v(xdut.xcol3.qb10) v(xdut.xcol3.q11) v(xdut.xcol3.qb11) v(xdut.xcol3.q12) v(xdut.xcol3.qb12)
-save v(xdut.xcol3.q13) v(xdut.xcol3.qb13) v(xdut.xcol3.q14) v(xdut.xcol3.qb14) v(xdut.xcol3.q15) v(xdut.xcol3.qb15) v(xdut.q_r5_c4) v(xdut.qb_r5_c4)
-save v(xdut.q_r5_c5) v(xdut.qb_r5_c5) v(xdut.q_r5_c6) v(xdut.qb_r5_c6) v(xdut.q_r5_c7) v(xdut.qb_r5_c7) v(xdut.q_r5_c8) v(xdut.qb_r5_c8)
-save v(xdut.q_r5_c9) v(xdut.qb_r5_c9) v(xdut.q_r5_c10) v(xdut.qb_r5_c10) v(xdut.q_r5_c11) v(xdut.qb_r5_c11) v(xdut.q_r5_c12) v(xdut.qb_r5_c12)
-save v(xdut.q_r5_c13) v(xdut.qb_r5_c13) v(xdut.q_r5_c14) v(xdut.qb_r5_c14) v(xdut.q_r5_c15) v(xdut.qb_r5_c15) v(xdut.xctl.xcs.q) v(xdut.xctl.xcs.qb)
-save v(xdut.xctl.xwe.q) v(xdut.xctl.xwe.qb) v(xdut.xctl.xwe.hold) v(xdut.xctl.xwe.hold_b) v(xdut.xctl.xaddr0.q) v(xdut.xctl.xaddr0.qb) v(xdut.xctl.xaddr0.hold) v(xdut.xctl.xaddr0.hold_b)
-save v(xdut.xctl.xaddr1.q) v(xdut.xctl.xaddr1.qb) v(xdut.xctl.xaddr1.hold) v(xdut.xctl.xaddr1.hold_b) v(xdut.xctl.xaddr2.q) v(xdut.xctl.xaddr2.qb) v(xdut.xctl.xaddr2.hold) v(xdut.xctl.xaddr2.hold_b)
-save v(xdut.xctl.xaddr3.q) v(xdut.xctl.xaddr3.qb) v(xdut.xctl.xaddr3.hold) v(xdut.xctl.xaddr3.hold_b) v(xdut.xctl.xaddr4.q) v(xdut.xctl.xaddr4.qb) v(xdut.xctl.xaddr4.hold) v(xdut.xctl.xaddr4.hold_b)
-save v(xdut.xctl.xaddr5.q) v(xdut.xctl.xaddr5.qb) v(xdut.xctl.xaddr5.hold) v(xdut.xctl.xaddr5.hold_b) v(xdut.xctl.xdin0.q) v(xdut.xctl.xdin0.qb) v(xdut.xctl.xdin0.hold) v(xdut.xctl.xdin0.hold_b)
-save v(xdut.xctl.xdin1.q) v(xdut.xctl.xdin1.qb) v(xdut.xctl.xdin1.hold) v(xdut.xctl.xdin1.hold_b) v(xdut.xctl.xdin2.q) v(xdut.xctl.xdin2.qb) v(xdut.xctl.xdin2.hold) v(xdut.xctl.xdin2.hold_b)
-save v(xdut.xctl.xdin3.q) v(xdut.xctl.xdin3.qb) v(xdut.xctl.xdin3.hold) v(xdut.xctl.xdin3.hold_b) v(xdut.xslice0.xsa_hold) v(xdut.xslice0.xsa_hold_b) v(xdut.xsa1.hold) v(xdut.xsa1.hold_b)
-save v(xdut.xsa2.hold) v(xdut.xsa2.hold_b) v(xdut.xsa3.hold) v(xdut.xsa3.hold_b)
+save v(clk) v(xdut.wl_en) v(xdut.wl5) v(xdut.se) v(xdut.le) v(xdut.rbl0) v(xdut.rblb0) v(dout0)
+save v(xdut.xslice0.xsa_one) v(xdut.xslice0.xsa_zero) v(xdut.xslice0.xsa_hold) v(xdut.xslice0.xsa_hold_b) v(dout1) v(dout2) v(dout3) v(xdut.xslice0.xcol_q0)
+save v(xdut.xslice0.xcol_qb0) v(xdut.xslice0.xcol_q1) v(xdut.xslice0.xcol_qb1) v(xdut.xslice0.xcol_q2) v(xdut.xslice0.xcol_qb2) v(xdut.xslice0.xcol_q3) v(xdut.xslice0.xcol_qb3) v(xdut.xslice0.xcol_q4)
+save v(xdut.xslice0.xcol_qb4) v(xdut.xslice0.xcol_q5) v(xdut.xslice0.xcol_qb5) v(xdut.xslice0.xcol_q6) v(xdut.xslice0.xcol_qb6) v(xdut.xslice0.xcol_q7) v(xdut.xslice0.xcol_qb7) v(xdut.xslice0.xcol_q8)
+save v(xdut.xslice0.xcol_qb8) v(xdut.xslice0.xcol_q9) v(xdut.xslice0.xcol_qb9) v(xdut.xslice0.xcol_q10) v(xdut.xslice0.xcol_qb10) v(xdut.xslice0.xcol_q11) v(xdut.xslice0.xcol_qb11) v(xdut.xslice0.xcol_q12)
+save v(xdut.xslice0.xcol_qb12) v(xdut.xslice0.xcol_q13) v(xdut.xslice0.xcol_qb13) v(xdut.xslice0.xcol_q14) v(xdut.xslice0.xcol_qb14) v(xdut.xslice0.xcol_q15) v(xdut.xslice0.xcol_qb15) v(xdut.xcol1.q0)
+save v(xdut.xcol1.qb0) v(xdut.xcol1.q1) v(xdut.xcol1.qb1) v(xdut.xcol1.q2) v(xdut.xcol1.qb2) v(xdut.xcol1.q3) v(xdut.xcol1.qb3) v(xdut.xcol1.q4)
+save v(xdut.xcol1.qb4) v(xdut.xcol1.q5) v(xdut.xcol1.qb5) v(xdut.xcol1.q6) v(xdut.xcol1.qb6) v(xdut.xcol1.q7) v(xdut.xcol1.qb7) v(xdut.xcol1.q8)
+save v(xdut.xcol1.qb8) v(xdut.xcol1.q9) v(xdut.xcol1.qb9) v(xdut.xcol1.q10) v(xdut.xcol1.qb10) v(xdut.xcol1.q11) v(xdut.xcol1.qb11) v(xdut.xcol1.q12)
+save v(xdut.xcol1.qb12) v(xdut.xcol1.q13) v(xdut.xcol1.qb13) v(xdut.xcol1.q14) v(xdut.xcol1.qb14) v(xdut.xcol1.q15) v(xdut.xcol1.qb15) v(xdut.xcol2.q0)
+save v(xdut.xcol2.qb0) v(xdut.xcol2.q1) v(xdut.xcol2.qb1) v(xdut.xcol2.q2) v(xdut.xcol2.qb2) v(xdut.xcol2.q3) v(xdut.xcol2.qb3) v(xdut.xcol2.q4)
+save v(xdut.xcol2.qb4) v(xdut.xcol2.q5) v(xdut.xcol2.qb5) v(xdut.xcol2.q6) v(xdut.xcol2.qb6) v(xdut.xcol2.q7) v(xdut.xcol2.qb7) v(xdut.xcol2.q8)
+save v(xdut.xcol2.qb8) v(xdut.xcol2.q9) v(xdut.xcol2.qb9) v(xdut.xcol2.q10) v(xdut.xcol2.qb10) v(xdut.xcol2.q11) v(xdut.xcol2.qb11) v(xdut.xcol2.q12)
+save v(xdut.xcol2.qb12) v(xdut.xcol2.q13) v(xdut.xcol2.qb13) v(xdut.xcol2.q14) v(xdut.xcol2.qb14) v(xdut.xcol2.q15) v(xdut.xcol2.qb15) v(xdut.xcol3.q0)
+save v(xdut.xcol3.qb0) v(xdut.xcol3.q1) v(xdut.xcol3.qb1) v(xdut.xcol3.q2) v(xdut.xcol3.qb2) v(xdut.xcol3.q3) v(xdut.xcol3.qb3) v(xdut.xcol3.q4)
+save v(xdut.xcol3.qb4) v(xdut.xcol3.q5) v(xdut.xcol3.qb5) v(xdut.xcol3.q6) v(xdut.xcol3.qb6) v(xdut.xcol3.q7) v(xdut.xcol3.qb7) v(xdut.xcol3.q8)
+save v(xdut.xcol3.qb8) v(xdut.xcol3.q9) v(xdut.xcol3.qb9) v(xdut.xcol3.q10) v(xdut.xcol3.qb10) v(xdut.xcol3.q11) v(xdut.xcol3.qb11) v(xdut.xcol3.q12)
+save v(xdut.xcol3.qb12) v(xdut.xcol3.q13) v(xdut.xcol3.qb13) v(xdut.xcol3.q14) v(xdut.xcol3.qb14) v(xdut.xcol3.q15) v(xdut.xcol3.qb15) v(xdut.q_r5_c4)
+save v(xdut.qb_r5_c4) v(xdut.q_r5_c5) v(xdut.qb_r5_c5) v(xdut.q_r5_c6) v(xdut.qb_r5_c6) v(xdut.q_r5_c7) v(xdut.qb_r5_c7) v(xdut.q_r5_c8)
+save v(xdut.qb_r5_c8) v(xdut.q_r5_c9) v(xdut.qb_r5_c9) v(xdut.q_r5_c10) v(xdut.qb_r5_c10) v(xdut.q_r5_c11) v(xdut.qb_r5_c11) v(xdut.q_r5_c12)
+save v(xdut.qb_r5_c12) v(xdut.q_r5_c13) v(xdut.qb_r5_c13) v(xdut.q_r5_c14) v(xdut.qb_r5_c14) v(xdut.q_r5_c15) v(xdut.qb_r5_c15) v(xdut.xctl.xcs.q)
+save v(xdut.xctl.xcs.qb) v(xdut.xctl.xwe.q) v(xdut.xctl.xwe.qb) v(xdut.xctl.xwe.hold) v(xdut.xctl.xwe.hold_b) v(xdut.xctl.xaddr0.q) v(xdut.xctl.xaddr0.qb) v(xdut.xctl.xaddr0.hold)
+save v(xdut.xctl.xaddr0.hold_b) v(xdut.xctl.xaddr1.q) v(xdut.xctl.xaddr1.qb) v(xdut.xctl.xaddr1.hold) v(xdut.xctl.xaddr1.hold_b) v(xdut.xctl.xaddr2.q) v(xdut.xctl.xaddr2.qb) v(xdut.xctl.xaddr2.hold)
+save v(xdut.xctl.xaddr2.hold_b) v(xdut.xctl.xaddr3.q) v(xdut.xctl.xaddr3.qb) v(xdut.xctl.xaddr3.hold) v(xdut.xctl.xaddr3.hold_b) v(xdut.xctl.xaddr4.q) v(xdut.xctl.xaddr4.qb) v(xdut.xctl.xaddr4.hold)
+save v(xdut.xctl.xaddr4.hold_b) v(xdut.xctl.xaddr5.q) v(xdut.xctl.xaddr5.qb) v(xdut.xctl.xaddr5.hold) v(xdut.xctl.xaddr5.hold_b) v(xdut.xctl.xdin0.q) v(xdut.xctl.xdin0.qb) v(xdut.xctl.xdin0.hold)
+save v(xdut.xctl.xdin0.hold_b) v(xdut.xctl.xdin1.q) v(xdut.xctl.xdin1.qb) v(xdut.xctl.xdin1.hold) v(xdut.xctl.xdin1.hold_b) v(xdut.xctl.xdin2.q) v(xdut.xctl.xdin2.qb) v(xdut.xctl.xdin2.hold)
+save v(xdut.xctl.xdin2.hold_b) v(xdut.xctl.xdin3.q) v(xdut.xctl.xdin3.qb) v(xdut.xctl.xdin3.hold) v(xdut.xctl.xdin3.hold_b) v(xdut.xslice0.xsa_hold) v(xdut.xslice0.xsa_hold_b) v(xdut.xsa1.hold)
+save v(xdut.xsa1.hold_b) v(xdut.xsa2.hold) v(xdut.xsa2.hold_b) v(xdut.xsa3.hold) v(xdut.xsa3.hold_b)
 tran 25p 11n 0 50p
 let bad_presets = 0
 meas tran level find v(xdut.xslice0.xcol_q0) at=2.5n
@@ -823,7 +823,7 @@ let read_ok = read_ok * ((level gt half) eq 0)
 meas tran level find v(dout3) at=10.9n
 let read_ok = read_ok * ((level gt half) eq 0)
 set wr_singlescale
-wrdata model_read_zero.txt v(clk) v(xdut.wl5) v(xdut.se) v(xdut.le) v(xdut.rbl0) v(xdut.rblb0) v(dout0)
+wrdata model_read_zero.txt v(clk) v(xdut.wl_en) v(xdut.wl5) v(xdut.se) v(xdut.le) v(xdut.rbl0) v(xdut.rblb0) v(dout0)
 wrdata model_read_zero_stages.txt v(xdut.xslice0.xsa_one) v(xdut.xslice0.xsa_zero) v(xdut.xslice0.xsa_hold) v(xdut.xslice0.xsa_hold_b)
 echo "bad_presets = $&bad_presets"
 echo "read_ok = $&read_ok"

@@ -22,7 +22,7 @@ DROOP_DECK = Path("benches/model_droop.sp")
 OFFSET_DECK = Path("benches/model_offset.sp")
 SENSE_DECK = Path("benches/model_sense.sp")
 NOISE_DECK = Path("benches/model_noise.sp")
-READ_WAVES = ["time", "clk", "wl", "se", "le", "rbl", "rblb", "dout"]
+READ_WAVES = ["time", "clk", "wl_en", "wl", "se", "le", "rbl", "rblb", "dout"]
 STAGE_WAVES = ["time", "one", "zero", "hold", "hold_b"]
 
 # 100 seeds: each offset deck takes under a second at tt, and sigma is then known to about 7 %
@@ -36,7 +36,7 @@ NOISE_NOTE = ("noise_mv is an estimate, because ngspice has no periodic noise an
 
 FIGURE_NAMES = ["margin_sigma", "margin_one_sigma", "margin_zero_sigma", "fail_log10", "split_at_se_mv",
                 "split_one_mv", "split_zero_mv", "droop_mv", "offset_sigma_mv", "offset_mean_mv", "noise_mv",
-                "t_wl_ns", "t_se_ns", "t_le_ns", "t_sense_ns", "t_out_ns", "delay_se_ns", "delay_1e9_ns",
+                "t_wl_en_ns", "t_wl_ns", "t_se_ns", "t_decision_ns", "t_le_ns", "t_sense_ns", "t_out_ns", "delay_se_ns", "delay_1e9_ns",
                 "t_sense_one_ns", "t_out_one_ns", "t_sense_zero_ns", "t_out_zero_ns",
                 "read_sense_one_ns", "read_latch_one_ns", "read_buffer_one_ns",
                 "read_sense_zero_ns", "read_latch_zero_ns", "read_buffer_zero_ns",
@@ -224,6 +224,7 @@ def read_timing(waves, vdd, read_ok, value=1):
     clock = first_rise(time, waves["clk"], vdd / 2, time[0], "clk")
     timing = {
         "clock_ns": clock,
+        "t_wl_en_ns": first_rise(time, waves["wl_en"], vdd / 2, clock, "wl_en") - clock,
         "t_wl_ns": first_rise(time, waves["wl"], vdd / 2, clock, "the wordline") - clock,
         "t_se_ns": first_rise(time, waves["se"], vdd / 2, clock, "se") - clock,
         "t_le_ns": first_rise(time, waves["le"], vdd / 2, clock, "le") - clock,
@@ -406,6 +407,7 @@ def model(bench, vdd, seeds=SEEDS):
         "fail_log10": fail_log10(margin),
         "split_at_se_mv": min(read["split_se_mv"] for read in reads.values()),
         "droop_mv": max(droops.values()),
+        "t_wl_en_ns": one["t_wl_en_ns"],
         "t_wl_ns": one["t_wl_ns"],
         "t_se_ns": one["t_se_ns"],
         "t_le_ns": one["t_le_ns"],
@@ -421,6 +423,8 @@ def model(bench, vdd, seeds=SEEDS):
         result["t_sense_ns"] = result[f"t_sense_{POLARITIES[slower]}_ns"]
         result["t_out_ns"] = result[f"t_out_{POLARITIES[slower]}_ns"]
         result["access_model_ns"] = accesses[slower]
+    if one["read_ok"]:
+        result["t_decision_ns"] = one["t_se_ns"] + one["stages"]["sense_ns"]
     if result["read_ok"]:
         result["access_read_ns"] = max(read["access_read_ns"] for read in reads.values())
     if len(errors) == len(POLARITIES):
@@ -457,8 +461,11 @@ TABLE_FIGURES = [
     ("offset_sigma_mv", f"offset sigma, {len(SEEDS)} seeds (mV)"),
     ("offset_mean_mv", "offset mean (mV)"),
     ("noise_mv", "input noise, estimate (mV)"),
+    ("t_wl_en_ns", "clk to wl_en (ns)"),
     ("t_wl_ns", "clk to wordline (ns)"),
     ("t_se_ns", "clk to se (ns)"),
+    ("t_decision_ns", "clk to decision, read of 1 (ns)"),
+    ("t_le_ns", "clk to le (ns)"),
     ("delay_se_ns", "wordline to se (ns)"),
     ("delay_1e9_ns", "wordline to se for 1e-9 (ns)"),
     ("t_sense_one_ns", "t_sense at the split at se, read of 1 (ns)"),

@@ -54,7 +54,8 @@ def simulate(folder, name, text, wanted):
 
 def judge(read, offset):
     """Figures of one sample; the ratio is left out unless the read and the presets were right."""
-    result = {"split_mv": read["split_mv"], "common_mv": read["common_mv"], "offset_mv": offset["offset_mv"]}
+    result = {"split_mv": read["split_mv"], "common_mv": read["common_mv"], "se_ns": read["se_ns"],
+              "offset_mv": offset["offset_mv"]}
     healthy = read["bad_presets"] == 0 and offset["bad_presets"] == 0 and read["read_ok"] == 1
     if healthy and read["split_mv"] > 0:
         result["offset_per_split"] = offset["offset_mv"] / read["split_mv"]
@@ -73,7 +74,7 @@ def main():
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
     try:
         read = simulate(folder, "sense_read", wrapped(READ_DECK.read_text(), header, netlist),
-                        ["bad_presets", "read_ok", "split_mv", "common_mv"])
+                        ["bad_presets", "read_ok", "split_mv", "common_mv", "se_ns"])
         offset = simulate(folder, "sense_offset",
                           wrapped(OFFSET_DECK.read_text(), header, netlist, [("common_mv", read["common_mv"])]),
                           ["bad_presets", "offset_mv"])

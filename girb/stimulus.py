@@ -316,7 +316,7 @@ def sense_read_deck():
     read = Cycle("read", SENSE_ROW, 0b1111)
     sequence = [read]
     presets = read_presets(read) + periphery_nodes(sequence, dout=0, prefix="xdut.", sliced=[0])
-    probes = ["xdut.se", "xdut.rbl0", "xdut.rblb0"] + [f"dout{bit}" for bit in range(BITS)]
+    probes = ["clk", "xdut.se", "xdut.rbl0", "xdut.rblb0"] + [f"dout{bit}" for bit in range(BITS)]
     probes += [probe for probe, _ in presets]
 
     lines = ["girb sense read: split at the sense lines at the se edge", *read_circuit("sense_read", sequence, presets)]
@@ -326,15 +326,19 @@ def sense_read_deck():
     lines += [
         "meas tran rbl_se find v(xdut.rbl0) when v(xdut.se)=half rise=1",
         "meas tran rblb_se find v(xdut.rblb0) when v(xdut.se)=half rise=1",
+        "meas tran clk_half when v(clk)=half rise=1",
+        "meas tran se_half when v(xdut.se)=half rise=1",
     ]
     lines += read_ok_lines(read)
     lines += [
         "let split_mv = (rbl_se - rblb_se)*1000",
         "let common_mv = (rbl_se + rblb_se)*500",
+        "let se_ns = (se_half - clk_half)*1e9",
         'echo "bad_presets = $&bad_presets"',
         'echo "read_ok = $&read_ok"',
         'echo "split_mv = $&split_mv"',
         'echo "common_mv = $&common_mv"',
+        'echo "se_ns = $&se_ns"',
         ".endc",
         ".end",
     ]
@@ -761,7 +765,7 @@ def model_read_deck(value=1):
     read = Cycle("read", SENSE_ROW, 0b1111 * value)
     sequence = [read]
     presets = read_presets(read) + periphery_nodes(sequence, dout=read.data ^ 0b1111, prefix="xdut.", sliced=[0])
-    waves = ["clk", f"xdut.wl{SENSE_ROW}", "xdut.se", "xdut.le", "xdut.rbl0", "xdut.rblb0", "dout0"]
+    waves = ["clk", "xdut.wl_en", f"xdut.wl{SENSE_ROW}", "xdut.se", "xdut.le", "xdut.rbl0", "xdut.rblb0", "dout0"]
     stages = [f"xdut.{node}" for node in decision_nodes(0) + hold_nodes(0)]
     probes = waves + stages + [f"dout{bit}" for bit in range(1, BITS)] + [probe for probe, _ in presets]
 

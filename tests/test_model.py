@@ -147,7 +147,7 @@ def ramp(time, middle, edge, high=1.8):
 
 
 def synthetic_read(folder, dout_rises=True, value=1, dout_ns=2.1):
-    """clk at 5 ns, wordline 0.8 ns and se 1.4 ns later with 0.2 ns edges, le at 1.6 ns, a split of
+    """clk at 5 ns, wl_en 0.6 ns, wordline 0.8 ns and se 1.4 ns later with 0.2 ns edges, le at 1.6 ns, a split of
     0.5 mV/ps from the wordline, the decision 0.2 ns after se, hold_b 0.2 ns later, and dout at dout_ns,
     rising for a read of 1 and falling for a read of 0; dout_rises False leaves dout where it started."""
     time = np.arange(0, 10.0001, 0.01)
@@ -156,7 +156,7 @@ def synthetic_read(folder, dout_rises=True, value=1, dout_ns=2.1):
     rbl, rblb = (high, falling) if value else (falling, high)
     moved = ramp(time, 5 + dout_ns, 0.2) if dout_rises else np.zeros_like(time)
     dout = moved if value else 1.8 - moved
-    waves = [time * 1e-9, ramp(time, 5.0, 0.2), ramp(time, 5.8, 0.2), ramp(time, 6.4, 0.2), ramp(time, 6.6, 0.2),
+    waves = [time * 1e-9, ramp(time, 5.0, 0.2), ramp(time, 5.6, 0.2), ramp(time, 5.8, 0.2), ramp(time, 6.4, 0.2), ramp(time, 6.6, 0.2),
              rbl, rblb, dout]
     np.savetxt(folder / f"{READ_NAMES[value]}.txt", np.column_stack(waves))
     decision = ramp(time, 6.6, 0.1)
@@ -169,6 +169,7 @@ def synthetic_read(folder, dout_rises=True, value=1, dout_ns=2.1):
 def test_read_timing_of_a_known_read(tmp_path):
     synthetic_read(tmp_path)
     timing = read_timing(read_waves(tmp_path / "model_read.txt"), 1.8, True)
+    assert timing["t_wl_en_ns"] == pytest.approx(0.6, abs=1e-6)
     assert timing["t_wl_ns"] == pytest.approx(0.8, abs=1e-6)
     assert timing["t_se_ns"] == pytest.approx(1.4, abs=1e-6)
     assert timing["t_le_ns"] == pytest.approx(1.6, abs=1e-6)

@@ -2,7 +2,7 @@ import pytest
 
 from girb.sense import SampleError, figures, judge, wrapped
 
-READ = {"bad_presets": 0, "read_ok": 1, "split_mv": 600.0, "common_mv": 1250.0}
+READ = {"bad_presets": 0, "read_ok": 1, "split_mv": 600.0, "common_mv": 1250.0, "se_ns": 1.5}
 
 
 def test_figures_take_the_printed_values():
