@@ -1,6 +1,6 @@
 * typed by girb/netlist.py (python3 -m girb.netlist); do not edit by hand
 
-.subckt array wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 din0 din1 din2 din3 wen se le dout0 dout1 dout2 dout3 pending0 pending1 pending2 pending3 vdd_array vdd vss
+.subckt array wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 din0 din1 din2 din3 wen se le dout0 dout1 dout2 dout3 pending0 pending1 pending2 pending3 replica_bl replica_wl vdd_array vdd vss
 xwd0 din0 wen wbl0 wblb0 vdd vss write_driver
 xsa0 rbl0 rblb0 pch_b se le dout0 pending0 vdd vss sense_amp
 xcol0 bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b0 wsel0 rbl0 rblb0 wbl0 wblb0 vdd_array vss column
@@ -25,4 +25,5 @@ xcol12 bl12 blb12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl
 xcol13 bl13 blb13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b1 wsel1 rbl3 rblb3 wbl3 wblb3 vdd_array vss column
 xcol14 bl14 blb14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b2 wsel2 rbl3 rblb3 wbl3 wblb3 vdd_array vss column
 xcol15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b rsel_b3 wsel3 rbl3 rblb3 wbl3 wblb3 vdd_array vss column
+xreplica replica_bl replica_wl pch_b vdd_array vss replica_column
 .ends

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from girb.drawing import LAYERS, Drawing, write
-from girb.layout_column import CELL_WIDTH, draw_bitcell, draw_column
+from girb.layout_column import CELL_WIDTH, draw_bitcell, draw_column, draw_replica_column
 from girb.netlist import BITS, MUX, ROWS
 from girb.layout_periphery import draw_sense_amp, draw_write_driver
 
@@ -164,10 +164,14 @@ RSEL_BUS = 4.75
 SELECT_TRACK = 2.25
 CONTROL_PITCH = 0.6
 VDD_STRAP = 0.3              # below the column top
+REPLICA_DROP = 1.0
 
 
-def draw_array(layout, column, column_pins, sense, sense_pins, driver, driver_pins, name="array"):
-    """16 columns, neighbours mirrored, over the four bits' write drivers and sense amplifiers."""
+def draw_array(layout, column, column_pins, sense, sense_pins, driver, driver_pins, replica, replica_pins,
+               name="array"):
+    """16 columns, neighbours mirrored, over the four bits' write drivers and sense amplifiers, and the
+    replica column beyond the last. The replica abuts column 15 on its vss edge, which joins its vss,
+    pch_b and vss strap to the array's."""
     d = Drawing(layout, name)
     column_width = CELL_WIDTH
     bit_width = MUX * column_width
@@ -202,6 +206,8 @@ def draw_array(layout, column, column_pins, sense, sense_pins, driver, driver_pi
             d.place(column, column_x(index + 1), column_y, mirror_x=True, rotate=180)
         else:
             d.place(column, column_x(index), column_y)
+    replica_x = column_x(BITS * MUX)
+    d.place(replica, replica_x, column_y)
 
     # sense and write buses of each bit in the channel; one column of the bit takes each line down
     jog_y = sense_top + 0.33
@@ -255,12 +261,19 @@ def draw_array(layout, column, column_pins, sense, sense_pins, driver, driver_pi
             riser(d, "met2", x, line_y, bus)
             d.via2(x, bus)
 
-    # vdd_array strap across the column tops
+    # vdd_array strap across the column tops, the replica's included
     top_y = column_y + column_pins["vdd"][4] - VDD_STRAP
-    run(d, "met3", top_y, 0.0, array_width, 0.4)
+    run(d, "met3", top_y, 0.0, replica_x + column_width, 0.4)
     pins["vdd_array"] = ("met3", 0.0, top_y - 0.2, 0.3, top_y + 0.2)
     for index in range(BITS * MUX):
         d.via2(centre(at_column(index, "vdd"))[0], top_y)
+    d.via2(replica_x + centre(replica_pins["vdd"])[0], top_y)
+
+    # replica bitline and wordline down into the channel under the replica, where the se gate will sit
+    for net in ("replica_bl", "replica_wl"):
+        x = replica_x + centre(replica_pins[net])[0]
+        riser(d, "met2", x, column_y - REPLICA_DROP, column_y + 0.1)
+        pins[net] = ("met2", x - WIRE / 2, column_y - REPLICA_DROP, x + WIRE / 2, column_y - REPLICA_DROP + 0.3)
 
     # wen, pch_b, se and le: from each stack's left stub to a bus under the stacks
     controls = [("wen", driver_pins["wen"], 0.0), ("pch_b", sense_pins["pch_b"], sense_y),
@@ -349,9 +362,11 @@ def draw_cells(layout):
     sense = draw_sense_amp(layout)
     slice_ = draw_slice(layout, *column, *sense, *driver)
     cut_column = draw_column(layout, bitcell[0], "column_cut", select_margin=SELECT_MARGIN)
-    array = draw_array(layout, *cut_column, *sense, *driver)
+    replica_cell = draw_bitcell(layout, "replica_bitcell", replica=True)
+    replica = draw_replica_column(layout, replica_cell[0], select_margin=SELECT_MARGIN)
+    array = draw_array(layout, *cut_column, *sense, *driver, *replica)
     return {"bitcell": bitcell, "column": column, "write_driver": driver, "sense_amp": sense, "slice": slice_,
-            "column_cut": cut_column, "array": array}
+            "column_cut": cut_column, "replica_bitcell": replica_cell, "replica_column": replica, "array": array}
 
 
 def main():
@@ -362,7 +377,7 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     cells = draw_cells(layout)
-    for name in ("sense_amp", "write_driver", "column", "slice", "array"):
+    for name in ("sense_amp", "write_driver", "column", "replica_column", "slice", "array"):
         drawing = cells[name][0]
         write(layout, drawing, args.out / f"{name}.gds")
         size = drawing.bbox()

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from girb.drawing import CONTACT, Drawing, write
+from girb.netlist import REPLICA_CELLS
 
 HALF = CONTACT / 2
 
@@ -37,6 +38,7 @@ WORD_BAND = (0.30, 0.66)
 DIFF_END = 0.125
 PAD_HALF = 0.16           # met1 around a via, via.5a on top and bottom
 RAIL_VIA = 0.16           # via.2 to the via of the mirrored neighbour column
+WORD_INSET = 0.14         # m1.2 from the wordline of an abutted column
 
 
 class Symmetric:
@@ -75,7 +77,9 @@ def fill(drawing, name, region):
     drawing.cell.shapes(drawing.layer(name)).insert(region)
 
 
-def draw_bitcell(layout, name="bitcell"):
+def draw_bitcell(layout, name="bitcell", replica=False):
+    """replica ties qb to vdd and stops the wordline band short of both edges, so that the band meets no
+    neighbour's wordline and q holds 0 whatever the power-up state."""
     drawing = Drawing(layout, name)
     side = Symmetric(drawing)
     width, height = CELL_WIDTH, CELL_HEIGHT
@@ -138,7 +142,12 @@ def draw_bitcell(layout, name="bitcell"):
     side.rect("met2", N_CONTACT - 0.13, rail_low, N_CONTACT + 0.13, rail_high)
     drawing.rect("met2", middle - 0.13, rail_low, middle + 0.13, rail_high)
 
-    drawing.rect("met1", 0.0, WORD_BAND[0], width, WORD_BAND[1])
+    inset = WORD_INSET if replica else 0.0
+    drawing.rect("met1", inset, WORD_BAND[0], width - inset, WORD_BAND[1])
+
+    # qb to vdd: the load drain strapped to its source contact on the cell edge
+    if replica:
+        drawing.rect("li", width - P_CONTACT - HALF, height - P_NODE, width - P_CONTACT + HALF, height)
 
     # wells and implants
     drawing.rect("nwell", WELL_LEFT, -0.325, width - WELL_LEFT, height + 0.325)
@@ -158,18 +167,19 @@ def draw_bitcell(layout, name="bitcell"):
     pins = {
         "bl": ("met2", N_CONTACT - 0.13, 0.0, N_CONTACT + 0.13, height),
         "blb": ("met2", width - N_CONTACT - 0.13, 0.0, width - N_CONTACT + 0.13, height),
-        "wl": ("met1", 0.0, WORD_BAND[0], width, WORD_BAND[1]),
+        "wl": ("met1", inset, WORD_BAND[0], width - inset, WORD_BAND[1]),
         "vdd": ("met2", middle - 0.13, 0.0, middle + 0.13, height),
         "vss": ("met2", 0.0, 0.0, RAIL_VIA + 0.13, height),
     }
     drawing.label("met2", N_CONTACT, mid, "bl")
     drawing.label("met2", width - N_CONTACT, mid, "blb")
-    drawing.label("met1", 0.07, mid, "wl")
     drawing.label("met2", middle, mid, "vdd")
     drawing.label("met2", RAIL_VIA, mid, "vss")
     drawing.label("met2", width - RAIL_VIA, mid, "vss")
     drawing.label("li", N_CONTACT, N_NODE, "q", pin=False)
-    drawing.label("li", width - N_CONTACT, height - N_NODE, "qb", pin=False)
+    if not replica:
+        drawing.label("met1", 0.07, mid, "wl")
+        drawing.label("li", width - N_CONTACT, height - N_NODE, "qb", pin=False)
     return drawing, pins
 
 
@@ -221,10 +231,8 @@ def stack(drawing, x, y):
     drawing.via(x, y)
 
 
-def draw_column(layout, bitcell, name="column", select_margin=0.0):
-    """select_margin keeps rsel_b and wsel that far from both edges, so that abutted columns can be
-    selected apart."""
-    drawing = Drawing(layout, name)
+def column_body(drawing, bitcell, select_margin):
+    """Every shape of a column but its labels; returns the sense and write stubs."""
     pair = Mirrored(drawing)
     width, middle = CELL_WIDTH, CELL_WIDTH / 2
     bitline = N_CONTACT
@@ -310,10 +318,24 @@ def draw_column(layout, bitcell, name="column", select_margin=0.0):
             drawing.place(bitcell, 0.0, ARRAY + (row + 1) * CELL_HEIGHT, mirror_x=True)
         else:
             drawing.place(bitcell, 0.0, ARRAY + row * CELL_HEIGHT)
+    return stubs
+
+
+def wordline_y(row):
+    return ARRAY + row * CELL_HEIGHT + CELL_HEIGHT / 2
+
+
+def draw_column(layout, bitcell, name="column", select_margin=0.0):
+    """select_margin keeps rsel_b and wsel that far from both edges, so that abutted columns can be
+    selected apart."""
+    drawing = Drawing(layout, name)
+    stubs = column_body(drawing, bitcell, select_margin)
+    width, middle = CELL_WIDTH, CELL_WIDTH / 2
+    bitline = N_CONTACT
 
     pins = {}
     for row in range(ROWS):
-        y = ARRAY + row * CELL_HEIGHT + CELL_HEIGHT / 2
+        y = wordline_y(row)
         drawing.label("met1", 0.07, y, f"wl{row}")
         drawing.label("li", N_CONTACT, y, f"q{row}", pin=False)
         drawing.label("li", width - N_CONTACT, y, f"qb{row}", pin=False)
@@ -336,6 +358,58 @@ def draw_column(layout, bitcell, name="column", select_margin=0.0):
     pins["blb"] = ("met2", width - bitline - 0.13, WRITE + 0.5 - PAD_HALF, width - bitline + 0.13, column_top)
     pins["vdd"] = ("met2", middle - 0.13, 0.0, middle + 0.13, column_top)
     pins["vss"] = ("met2", 0.0, 0.0, RAIL_VIA + 0.13, column_top)
+    return drawing, pins
+
+
+# free met2 track of the replica wordline strap, the array's wsel riser track in a real column
+REPLICA_TRACK = 2.25
+
+
+def draw_replica_column(layout, bitcell, cells=REPLICA_CELLS, name="replica_column", select_margin=0.0):
+    """The column on replica bit cells (qb at vdd, wordlines cut short of the edges). Rows below cells
+    open on replica_wl, a met2 strap from the bottom edge; the other rows' wordlines and wsel are tied to
+    vss and rsel_b to vdd, so that the mux leg only loads replica_bl."""
+    drawing = Drawing(layout, name)
+    column_body(drawing, bitcell, select_margin)
+    width, middle = CELL_WIDTH, CELL_WIDTH / 2
+    bitline = N_CONTACT
+    column_top = ARRAY + ROWS * CELL_HEIGHT
+
+    # replica wordlines joined on the strap
+    strap_top = wordline_y(cells - 1) + PAD_HALF
+    drawing.rect("met2", REPLICA_TRACK - STUB_HALF, 0.0, REPLICA_TRACK + STUB_HALF, strap_top)
+    for row in range(cells):
+        drawing.via(REPLICA_TRACK, wordline_y(row))
+
+    # other wordlines down to the vss pad of their own row edge
+    for row in range(cells, ROWS):
+        y = wordline_y(row)
+        edge = y - CELL_HEIGHT / 2 if row % 2 == 0 else y + CELL_HEIGHT / 2
+        drawing.rect("met1", WORD_INSET, edge, WORD_INSET + 0.26, y)
+
+    # mux leg held off: wsel onto the vss strap, rsel_b through a via onto the vdd rail
+    drawing.rect("met1", select_margin, VSS_STRAP[0], select_margin + 0.26, WSEL)
+    drawing.via(middle, RSEL)
+
+    # bitline down to the bottom edge
+    drawing.rect("met2", bitline - 0.13, 0.0, bitline + 0.13, WRITE + 0.5)
+
+    pins = {
+        "replica_bl": ("met2", bitline - 0.13, 0.0, bitline + 0.13, column_top),
+        "replica_wl": ("met2", REPLICA_TRACK - STUB_HALF, 0.0, REPLICA_TRACK + STUB_HALF, strap_top),
+        "pch_b": ("met1", 0.0, PRECHARGE_LINE - LINE_HALF, width, PRECHARGE_LINE + LINE_HALF),
+        "vdd": ("met2", middle - 0.13, 0.0, middle + 0.13, column_top),
+        "vss": ("met2", 0.0, 0.0, RAIL_VIA + 0.13, column_top),
+    }
+    drawing.label("met2", bitline, 0.07, "replica_bl")
+    drawing.label("met2", REPLICA_TRACK, 0.07, "replica_wl")
+    drawing.label("met1", 0.07, PRECHARGE_LINE, "pch_b")
+    drawing.label("met2", middle, 0.07, "vdd")
+    drawing.label("met2", RAIL_VIA, 0.07, "vss")
+    drawing.label("met2", width - RAIL_VIA, 0.07, "vss")
+    drawing.label("met2", width - bitline, ARRAY - 0.3, "blb", pin=False)
+    for row in range(ROWS):
+        drawing.label("li", N_CONTACT, wordline_y(row), f"q{row}", pin=False)
     return drawing, pins
 
 

@@ -87,13 +87,15 @@ def array():
     wsel = " ".join(f"wsel{m}" for m in range(MUX))
     data_in = " ".join(f"din{b}" for b in range(BITS))
     data_out = " ".join(f"dout{b}" for b in range(BITS))
-    lines = [GENERATED, f".subckt array {wordlines()} pch_b {rsel} {wsel} {data_in} wen se le {data_out} {pending()} vdd_array vdd vss"]
+    lines = [GENERATED, f".subckt array {wordlines()} pch_b {rsel} {wsel} {data_in} wen se le {data_out} {pending()} "
+                        "replica_bl replica_wl vdd_array vdd vss"]
     for bit in range(BITS):
         lines += [
             f"xwd{bit} din{bit} wen wbl{bit} wblb{bit} vdd vss write_driver",
             f"xsa{bit} rbl{bit} rblb{bit} pch_b se le dout{bit} pending{bit} vdd vss sense_amp",
         ]
         lines += [column_line(bit, position) for position in range(MUX)]
+    lines.append("xreplica replica_bl replica_wl pch_b vdd_array vss replica_column")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -614,6 +614,8 @@ def array_deck():
         drives[f"wsel{position}"] = windows([edge for edge, _, _, at in writes if at == position], ACCESS)
     for row in SLICE_ROWS:
         drives[f"wl{row}"] = windows([edge for edge, (_, at, *_) in zip(edges, sequence) if at == row], ACCESS)
+    read_edges = [edge for edge, *_ in reads]
+    drives["replica_wl"] = windows(read_edges, ACCESS)
     din = data_changes([(edge, value) for edge, _, value, _ in writes])
     for bit in range(BITS):
         drives[f"din{bit}"] = din
@@ -650,7 +652,8 @@ def array_deck():
     selects = " ".join([f"rsel_b{m}" for m in range(MUX)] + [f"wsel{m}" for m in range(MUX)])
     data_in = " ".join(f"din{bit}" for bit in range(BITS))
     data_out = " ".join(f"dout{bit}" for bit in range(BITS))
-    lines += ["", f"xarray {held} pch_b {selects} {data_in} wen se le {data_out} {pending()} vdd vdd 0 array", "", "* dout loads"]
+    lines += ["", f"xarray {held} pch_b {selects} {data_in} wen se le {data_out} {pending()} replica_bl replica_wl "
+                  "vdd vdd 0 array", "", "* dout loads"]
     for bit in range(BITS):
         lines += [
             f"cdout{bit} dout{bit} 0 {DOUT_LOAD_FF}f",
@@ -664,14 +667,36 @@ def array_deck():
         f".tran {STEP_NS * 1000:.0f}p {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
         "",
         ".control",
-        f"save {' '.join(f'v(dout{bit})' for bit in range(BITS))} v(rbl0) v(rblb0) v(se)",
+        f"save {' '.join(f'v(dout{bit})' for bit in range(BITS))} v(rbl0) v(rblb0) v(se) v(replica_bl)",
     ]
     lines += save_lines([probe for probe, _ in presets + latch])
     # the corner columns are the first of bit 0 and the last of bit 3
     strobes = [(f"dout{0 if position == 0 else BITS - 1}", edge, value) for edge, _, value, position in reads]
     lines += ["run", ""]
-    lines += read_back_checks(presets, latch, written, stop_ns, strobes)
+    checks = read_back_checks(presets, latch, written, stop_ns, strobes)
+    end = checks.index(".endc")
+    lines += checks[:end] + replica_check_lines(read_edges, edges, stop_ns) + checks[end:]
     return "\n".join(lines) + "\n"
+
+
+def replica_check_lines(read_edges, edges, stop_ns):
+    """replica_ok is 1 when replica_bl falls below half in every read and is back within 10 % of vdd
+    before the next edge."""
+    lines = ["", "* replica bitline: down past half in each read, precharged again before the next edge",
+             "let replica_ok = 1"]
+    for edge in read_edges:
+        following = [later for later in edges if later > edge]
+        next_edge = following[0] if following else stop_ns
+        # a failed measure keeps its old value, so each starts from a failing one
+        lines += [
+            "let low = vdd_v",
+            "let back = 0",
+            f"meas tran low min v(replica_bl) from={edge:g}n to={edge + PERIOD_NS / 2:g}n",
+            f"meas tran back find v(replica_bl) at={next_edge - 0.1:g}n",
+            "let replica_ok = replica_ok * (low lt vdd_v/2) * (back gt 0.9*vdd_v)",
+        ]
+    lines.append('echo "replica_ok = $&replica_ok"')
+    return lines
 
 
 MODEL_MAX_STEP_NS = 0.05
