@@ -667,7 +667,7 @@ def array_deck():
         f".tran {STEP_NS * 1000:.0f}p {stop_ns:g}n 0 {MAX_STEP_NS:g}n",
         "",
         ".control",
-        f"save {' '.join(f'v(dout{bit})' for bit in range(BITS))} v(rbl0) v(rblb0) v(se) v(replica_bl)",
+        f"save {' '.join(f'v(dout{bit})' for bit in range(BITS))} v(rbl0) v(rblb0) v(se) v(replica_bl) v(replica_wl)",
     ]
     lines += save_lines([probe for probe, _ in presets + latch])
     # the corner columns are the first of bit 0 and the last of bit 3
@@ -681,9 +681,9 @@ def array_deck():
 
 def replica_check_lines(read_edges, edges, stop_ns):
     """replica_ok is 1 when replica_bl falls below half in every read and is back within 10 % of vdd
-    before the next edge."""
+    before the next edge. replica_fall_ps is the longest time from replica_wl to replica_bl, each at half."""
     lines = ["", "* replica bitline: down past half in each read, precharged again before the next edge",
-             "let replica_ok = 1"]
+             "let replica_ok = 1", "let replica_fall_ps = 0", "let half = vdd_v/2"]
     for edge in read_edges:
         following = [later for later in edges if later > edge]
         next_edge = following[0] if following else stop_ns
@@ -694,8 +694,14 @@ def replica_check_lines(read_edges, edges, stop_ns):
             f"meas tran low min v(replica_bl) from={edge:g}n to={edge + PERIOD_NS / 2:g}n",
             f"meas tran back find v(replica_bl) at={next_edge - 0.1:g}n",
             "let replica_ok = replica_ok * (low lt vdd_v/2) * (back gt 0.9*vdd_v)",
+            "let fall = 1",
+            f"meas tran fall trig v(replica_wl) val=$&half td={edge:g}n rise=1 "
+            f"targ v(replica_bl) val=$&half td={edge:g}n fall=1",
+            "if fall * 1e12 gt replica_fall_ps",
+            "  let replica_fall_ps = fall * 1e12",
+            "end",
         ]
-    lines.append('echo "replica_ok = $&replica_ok"')
+    lines += ['echo "replica_ok = $&replica_ok"', 'echo "replica_fall_ps = $&replica_fall_ps"']
     return lines
 
 

@@ -6,7 +6,8 @@ import pytest
 
 from girb import layout
 from girb.drawing import LAYERS
-from girb.layout_column import CELL_HEIGHT, CELL_WIDTH
+from girb.layout_column import CELL_HEIGHT, CELL_WIDTH, WORD_INSET, wordline_y
+from girb.netlist import REPLICA_CELLS, ROWS
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -32,7 +33,7 @@ def drawn():
     return layout.draw_cells(cells)
 
 
-@pytest.mark.parametrize("cell", ["column", "write_driver", "sense_amp", "slice", "array"])
+@pytest.mark.parametrize("cell", ["column", "replica_column", "write_driver", "sense_amp", "slice", "array"])
 def test_every_port_is_labelled_in_the_top_cell(drawn, cell):
     assert set(ports(cell)) <= labels(drawn[cell][0])
 
@@ -61,3 +62,31 @@ def test_storage_nodes_are_named_in_every_row(drawn):
     names = labels(drawn["column"][0])
     for row in range(16):
         assert {f"q{row}", f"qb{row}"} <= names
+
+
+def metal1(drawing):
+    number, datatype = LAYERS["met1"]
+    layer = drawing.layout.layer(number, datatype)
+    return db.Region(drawing.cell.begin_shapes_rec(layer)).merged()
+
+
+def edge_strips(y):
+    strips = db.Region()
+    for x1, x2 in ((0.0, WORD_INSET - 0.01), (CELL_WIDTH - WORD_INSET + 0.01, CELL_WIDTH)):
+        strips.insert(db.DBox(x1, y - 0.1, x2, y + 0.1).to_itype(0.001))
+    return strips
+
+
+def test_replica_wordlines_stop_short_of_the_edges(drawn):
+    replica = metal1(drawn["replica_column"][0])
+    column = metal1(drawn["column"][0])
+    for row in range(ROWS):
+        strips = edge_strips(wordline_y(row))
+        assert (replica & strips).is_empty()
+        assert not (column & strips).is_empty()
+
+
+def test_replica_strap_joins_the_replica_rows_only(drawn):
+    _, _, bottom, _, top = drawn["replica_column"][1]["replica_wl"]
+    assert bottom == 0
+    assert wordline_y(REPLICA_CELLS - 1) < top < wordline_y(REPLICA_CELLS)
