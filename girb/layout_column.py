@@ -1,4 +1,5 @@
-"""Draws the Girb bit cell and the column of 16 cells with its precharge and mux leg, with klayout.db."""
+"""Draws the Girb bit cell, the column of 16 cells with its precharge and mux leg, and the replica column,
+with klayout.db."""
 
 import argparse
 from pathlib import Path
