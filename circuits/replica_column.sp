@@ -7,8 +7,8 @@ xa1 replica_bl replica_wl vdd q1 vdd vss halfcell
 xb1 blb replica_wl q1 vdd vdd vss halfcell
 xa2 replica_bl replica_wl vdd q2 vdd vss halfcell
 xb2 blb replica_wl q2 vdd vdd vss halfcell
-xa3 replica_bl replica_wl vdd q3 vdd vss halfcell
-xb3 blb replica_wl q3 vdd vdd vss halfcell
+xa3 replica_bl vss vdd q3 vdd vss halfcell
+xb3 blb vss q3 vdd vdd vss halfcell
 xa4 replica_bl vss vdd q4 vdd vss halfcell
 xb4 blb vss q4 vdd vdd vss halfcell
 xa5 replica_bl vss vdd q5 vdd vss halfcell

@@ -39,8 +39,10 @@ def column():
     return "\n".join(lines) + "\n"
 
 
-# cells of the replica column that discharge its bitline; the rest are tied off with their wordlines at vss
-REPLICA_CELLS = 4
+# cells of the replica column that discharge its bitline; the rest are tied off with their wordlines at vss.
+# three give a split of 308 mV at se at fs_hot, the least of the five corners, where four gave 272 mV and a
+# model margin of 6.2 sigma, because the offset sigma grows to 38 to 41 mV at the high common mode of an early se
+REPLICA_CELLS = 3
 
 
 def replica_column():
