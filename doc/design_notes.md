@@ -110,6 +110,16 @@ Each failure met while designing Girb, with its cause and the fix. Figures name 
 
 **Read of a 0 past the end of the window.** With le waiting for the completion of all four bits, the transistor read of a 0 at ss_cold put dout0 through half at 4.44 ns after clk, after the read check at 4.4 ns. The model left its access error out, as it should, and the read decks now run to 6 ns after the edge, the read access limit.
 
+## Read timed by the replica
+
+**se set by gate delay, not by the cells.** The first sense timer detected the replica bitline with three inverters. At tt they took 250 ps from the replica bitline at half to se at half, and the split at se (540 to 720 mV over the corners, sense bench without mismatch) did not move when the replica cells went from four to eight. One inverter on the replica bitline now drives se itself, with a wide 0.18 um pmos that puts its trip above half of vdd.
+
+**Replica wordline late at ss_cold.** rd_en came from a minimum NAND2 and inverter into the column decoder and 90 um of wire, so the replica wordline rose 111 ps after a real wordline at ss_cold and 5 ps before it at tt. rd_en now comes from the 2x NAND2 and a 3x inverter, and the replica driver is 0.84/1.68 um, which puts the replica wordline 12 to 65 ps ahead of a real one at every corner (sense bench).
+
+**Replica wordline heavier than estimated.** The drawn strap of the replica wordline runs 0.215 um from the vdd rail through the column periphery and carries 8 fF (extraction of the array), against 1.2 fF estimated, so the 0.84 um driver left se 107 ps late at ss_cold. The driver was sized again on the extraction, and the sense timer's own estimate now holds only the route to the foot of the strap.
+
+**Split least at fs_hot.** The replica bitline is pulled by nmos alone, while the read split reaches the sense amplifier through the pmos read leg, so the replica runs ahead of the read at fs and the split at se was least there: 272 mV with four replica cells, a model margin of 6.2 sigma, because the offset sigma grows from 27 mV to 38 to 41 mV at the higher common mode of an early se. Three cells give 308 mV and 7.5 sigma at fs_hot, for 8 ps more at tt. Detecting the replica through a pmos leg of its own, to track the read leg, was tried on the schematic and failed: the leg cannot pull the detector's input below about |Vtp|, and se came 1.3 ns late at tt.
+
 ## Self-test engine
 
 **Unregistered start.** start fed the enables of most flops directly and left 1.26 ns of setup slack at the slow corner under the 6 ns input budget. start is now registered on entry.
