@@ -4,8 +4,8 @@
 + pch_b wl_en rd_en wr_en wen se le vdd vss
 
 * latch enable
-* the latches close on the clk pin itself (pmos side) and one nor later (nmos side),
-* for hold at the pin, and reopen only once precharge is back on and the timer has run out
+* the latches close on the clk pin itself (pmos side) and one nor later (nmos side), and reopen
+* only once precharge is back on and the timer has run out
 xidle pch_b timer idle vdd vss control_nor2
 xbusy idle busy vdd vss control_inv2
 xopen clk busy open vdd vss control_open
@@ -29,7 +29,7 @@ xaddr5 addr5 clk busy open access a5 a5_b vdd vss control_flop
 
 * data flops, loaded only in writes
 * a second latch on the we pin gates their second stages, so that reads leave d0 to d3 still
-xwrite we clk busy open write vdd vss control_sample
+xwrite we clk busy open write write_b vdd vss control_input_latch
 xdin0 din0 clk busy open access write d0 vdd vss control_flop_data
 xdin1 din1 clk busy open access write d1 vdd vss control_flop_data
 xdin2 din2 clk busy open access write d2 vdd vss control_flop_data
@@ -132,10 +132,18 @@ cwen wen vss 7f
 .ends
 
 * input latch, transparent while open is high and both clk and busy are low
-.subckt control_latch d clk busy open y vdd vss
-* pass gate driven by the pin itself, minimum, since setup is long
-xgn d open q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp1 d clk gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.subckt control_input_latch d clk busy open q qb vdd vss
+* pin delay, a transmission gate held on
+* each pin reaches the pass gate through it, so that a pin changing at the clk edge arrives after
+* open has closed the nmos side; 0.3 um long for 0.9 V of storage margin at ss_cold with a 400 ps
+* clk edge, and no more, since it lengthens the setup path (0.75 ns for write at ss_cold) and the
+* slower edge at q costs about 12 fJ a cycle of storage-inverter crowbar current at tt
+xdn d vdd slow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp d vss slow vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pass gate, minimum, since setup is long
+xgn slow open q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgp1 slow clk gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgp2 gp busy q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * storage and feedback, minimum
@@ -147,38 +155,18 @@ xkp1 k1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=
 xkp2 q open k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkn1 q qb k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkn2 k2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
 
-* output for one access nand input and 20 um
+* cs latch: the input latch with an output for one access nand input and 20 um
+.subckt control_latch d clk busy open y vdd vss
+xlatch d clk busy open q qb vdd vss control_input_latch
 xon y qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xop y qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
-* the input latch without its output; the storage node q is the port
-.subckt control_sample d clk busy open q vdd vss
-* sizes as in control_latch
-xgn d open q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp1 d clk gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp2 gp busy q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkp1 k1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkp2 q open k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkn1 q qb k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkn2 k2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends
-
 * flop: the input latch, then a second stage set or cleared while access is high
 .subckt control_flop d clk busy open access y y_b vdd vss
-* latch, sizes as in control_latch
-xgn d open q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp1 d clk gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp2 gp busy q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkp1 k1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkp2 q open k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkn1 q qb k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkn2 k2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch d clk busy open q qb vdd vss control_input_latch
 
 * second stage, minimum stacks
 * access nearest the output, so that a pull-down starts from a discharged middle node
@@ -209,16 +197,7 @@ xobp y_b hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 
 
 * data flop: control_flop with write at the foot of both stacks and one output
 .subckt control_flop_data d clk busy open access write y vdd vss
-* latch, sizes as in control_latch
-xgn d open q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp1 d clk gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xgp2 gp busy q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkp1 k1 qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkp2 q open k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkn1 q qb k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkn2 k2 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch d clk busy open q qb vdd vss control_input_latch
 
 * second stage, minimum stacks
 xset hold_b access set_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
