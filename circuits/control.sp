@@ -136,8 +136,8 @@ cwen wen vss 7f
 * pin delay, a transmission gate held on
 * each pin reaches the pass gate through it, so that a pin changing at the clk edge arrives after
 * open has closed the nmos side; 0.3 um long for 0.9 V of storage margin at ss_cold with a 400 ps
-* clk edge, and no more, since it lengthens the setup path (0.75 ns for write at ss_cold) and the
-* slower edge at q costs about 12 fJ a cycle of storage-inverter crowbar current at tt
+* clk edge, and no more, since it lengthens the setup path (0.75 ns for write at ss_cold); its gates
+* are tied, yet it adds 12 fJ to the control bench's cycle with cs low at tt
 xdn d vdd slow vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdp d vss slow vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
