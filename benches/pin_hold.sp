@@ -44,9 +44,12 @@ rdin3 din3_src din3 50
 * no read decides here, so every completion line stays high
 vpending pending 0 {vdd}
 
-xdut clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 pending pending pending pending
+xdut clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
 + a0 a1 a2 a3 a4 a5 a0_b a1_b a2_b a3_b a4_b a5_b d0 d1 d2 d3
-+ pch_b wl_en rd_en wr_en wen se le vdd 0 control
++ pch_b wl_en rd_en wr_en wen vdd 0 control
+xreplica replica_bl replica_wl pch_b vdd 0 replica_column
+xtimer rd_en replica_bl replica_wl se vdd 0 sense_timer
+xdone clk pending pending pending pending le vdd 0 completion
 xrow a2 a3 a4 a5 a2_b a3_b a4_b a5_b wl_en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 xcol a0 a1 a0_b a1_b rd_en wr_en rsel_b0 rsel_b1 rsel_b2 rsel_b3
@@ -54,8 +57,8 @@ xcol a0 a1 a0_b a1_b rd_en wr_en rsel_b0 rsel_b1 rsel_b2 rsel_b3
 
 * next stages as in the control bench
 cpch pch_b 0 70f
-cse se 0 20f
-cle le 0 12f
+cse se 0 13f
+cle le 0 5f
 cwen wen 0 22f
 cd0 d0 0 5f
 cd1 d1 0 5f
