@@ -278,3 +278,85 @@ and is now held by a row.
      - access_energy, attempts in runs/energy.md; the aim of 3.6 pJ is not reached and energy_margin is
        listed
 
+
+Review of the reworked periphery and of the read timed by the cells
+-------------------------------------------------------------------
+
+After the periphery rework landed, its netlists and the macro bench's waveforms were reviewed for circuit faults
+and split by stage, and the plan for a read timed by the cells was then reviewed before it was built. The read
+was 3.07 ns at tt and 4.86 ns at ss_cold, against 2.33 and 3.44 ns before the rework.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Inputs crossing half at the clk edge with 50 ps ramps at sf_hot with mismatch latched the value presented
+       after the edge in 5 of 6 seeds, because the pass gates' nmos side closed on a NOR of clk and busy about
+       95 ps after clk. Every bench changed its inputs 0.15 ns after the edge, so the published 0 ns hold was
+       never shown.
+     - loses data in the system
+     - Each pin reaches its pass gates through an always-on 0.42/0.3 um transmission gate, which outlasts the
+       closing and switches nothing on clk. The latch is typed once.
+     - own rows pin_hold (every corner, 0 ns hold, 40 ps input edges, 400 ps clk edge) and pin_hold_mismatch
+       (mean less 3 sigma of 50 seeds at ss_cold), and the planted fault pins_around_delay
+   * - 2
+     - se came from a starved timer 0.55 ns after the split reached 200 mV at tt (0.78 ns at ss_cold), at 826 mV
+       where the read leg had already clamped the low line, and the split at se ran from 526 to 993 mV over the
+       corners because the timer tracks gate delay, not cell current.
+     - costs 0.45 ns at tt and 0.7 ns at ss_cold
+     - se comes from a replica column of tied cells at the far end of the wordlines. Three cells on a short
+       replica wordline, driven from rd_en in reads only, discharge a drawn replica bitline, and one inverter on it
+       drives se.
+     - own rows access_typical and access_slow, model_read_margin at every corner, sense_margin
+   * - 3
+     - A self-timed wordline pulse saves about 0.01 pJ, because the columns are 90 % discharged 0.30 ns after the
+       wordline and the row decoder takes 0.30 ns to drop it.
+     - misdirects the energy work
+     - No pulse is built. The wordline stays high for the high phase.
+     - runs/energy.md
+   * - 4
+     - The last decision reached le through 90 um of pending line, two NOR2, a NAND3 and an inverter in the
+       control, 0.46 ns at tt and 0.71 ns at ss_cold.
+     - costs 0.3 ns at tt
+     - The completion gate is its own block beside the four sense amplifiers, with short pending lines.
+     - le_after_decision (every corner), le_path_ns of the macro bench
+   * - 5
+     - A replica wordline driven like a real one costs 0.28 pJ an access, and local clk gates for the input
+       latches 0.07 pJ every cycle, which would put access energy near 4.1 pJ and the idle cycle over 0.3 pJ.
+     - loses a row
+     - The replica wordline spans only the replica cells and fires in reads only, and the hold fix switches
+       nothing on clk.
+     - access_energy, idle_energy, attempts in runs/energy.md
+   * - 6
+     - le_after_decision runs from the decision node at 90 % to le at 10 %, and that node takes 157 ps from half to
+       90 % at tt, so le at half within 150 ps of the decision at half would leave it negative.
+     - blocks CI once met
+     - The decision-to-le aim is 0.30 ns at tt, with le_after_decision still at least 50 ps.
+     - le_after_decision, le_path_ns
+   * - 7
+     - Replica cells that are only preset to hold 0 can power up holding 1 on silicon, which keeps the replica
+       bitline high, so se never fires and no read completes.
+     - loses data
+     - Every replica cell has qb tied to vdd in the drawing, and the column's other cells are tied off with their
+       wordlines at vss. No bench presets a replica node.
+     - LVS of the array and of replica_column, macro and sense benches with the replica nodes left free
+   * - 8
+     - Closing the pass nmos from a local inverter of clk alone reopens the latch at the clk fall, while the
+       flops' second stages, wl_en and wen are still high, which is the race of the first review.
+     - loses data
+     - The pin delay leaves the latch enables as they were: the nmos side still closes on the NOR of clk and
+       busy, and the latch reopens only once busy falls. reopen_margin is measured on that node.
+     - reopen_margin, pin_hold
+   * - 9
+     - se_at_chain_input patches the timer's last gate, which the replica takes away, and a patch that no longer
+       applies counts as not caught.
+     - blocks CI
+     - The planted fault se_from_replica_wordline wires the se gate to the replica wordline driver's input, so
+       se rises with the replica wordline.
+     - model_read_margin, which gives 2.85 sigma at tt under the fault

@@ -23,16 +23,17 @@ COMMAND = "make datasheet (python3 -m girb.datasheet)"
 
 # what each bench simulates; signoff's own netlist column says "schematic" for every row of a
 # configuration of kind models, although the drawn cells are simulated from their extraction there
-MACRO_NETLIST = "extracted slices and columns, schematic control and decoders"
+MACRO_NETLIST = "extracted slices, columns and replica column, schematic control, decoders, sense timer and completion"
 NETLISTS = {
     "macro": MACRO_NETLIST,
     "standby": MACRO_NETLIST,
-    "sense": "extracted slice and sense amplifier, schematic control and decoders",
+    "sense": "extracted slice, sense amplifier and replica column, schematic control and decoders",
     "snm": "schematic bit cell",
     "write": "schematic bit cell",
     "leakage": "schematic bit cell",
     "control": "schematic control and decoders",
     "input_lead": "schematic control and decoders",
+    "pin_hold": "schematic control and decoders",
     "column": "extracted columns, write driver and sense amplifier",
     "slice": "extracted slice and columns",
     "array": "extracted array",
@@ -540,11 +541,14 @@ def operation_section():
         "Every access starts at the rising edge of clk, where cs, we, addr and din are sampled. we, addr and din "
         "pass through a latch, transparent only while clk is low and precharge is on, and a second stage that "
         "changes once a cycle just after the rising edge. cs has the latch alone, because it gates the access at "
-        "the edge itself.", "",
+        "the edge itself. Each pin reaches its latch through an always-on transmission gate whose delay outlasts "
+        "the latch's closing, so an input that changes at the clk edge is not taken in.", "",
         "In the high phase the addressed wordline is high. In a write the write driver pulls one bitline of the "
         "addressed column low through the NMOS write leg of the mux. In a read the cell discharges one bitline, "
-        "the PMOS read leg passes the split to the sense lines, and se from the inverter delay chain fires the "
-        "current-controlled latch. The wordline enable waits for precharge off and for a replica of the address "
+        "the PMOS read leg passes the split to the sense lines, and se fires the current-controlled latch. se is "
+        "timed by the cells: in a read a short replica wordline opens three cells of a replica column at the far "
+        "end of the wordlines, whose storage nodes are tied in the layout to hold 0, and an inverter on their "
+        "bitline raises se once it has fallen to a little above half of vdd. The wordline enable waits for precharge off and for a replica of the address "
         "path, so no wordline rises before the address has settled at the decoders. Each sense amplifier reports "
         "its decision on pending, and the hold latch takes the result only once all four bits have decided, and "
         "before se falls, because the sense amplifier resets its outputs high while se is low. It drives dout "
@@ -564,11 +568,15 @@ def timing_section(girb, places):
             ["Clock", "50 MHz, 10 ns high phase and 10 ns low phase"],
             ["Setup of cs, we, addr and din to the rising edge of clk", "2 ns"],
             ["Hold of cs, we, addr and din after the rising edge of clk", "0 ns"],
+            ["Slowest clk edge for that hold (10 to 90 %)", "400 ps"],
             ["Clock to data (clk to dout at 50 %)", "per corner, below"],
         ]), "",
-        "The macro bench presents correct inputs only from 2 ns before each rising edge up to the edge and their "
-        "inverse at every other time, so every macro row is met with this setup and hold. Its inputs and clock "
-        "come through 50 ohm with 150 ps edges, and each dout is loaded with 20 fF and a sky130_fd_sc_hd__inv_2.",
+        "The hold is shown by the pin_hold bench, in which every pin crosses half 0 ns after clk crosses half, "
+        "with 40 ps input edges through 50 ohm and a 400 ps clk edge, in both directions and at every corner, "
+        "and with 50 mismatch seeds at ss_cold (rows pin_hold and pin_hold_mismatch). The macro bench presents "
+        "correct inputs from 2 ns before each rising edge up to 0.15 ns after it and their inverse at every other "
+        "time. Its inputs and clock come through 50 ohm with 150 ps edges, and each dout is loaded with 20 fF and "
+        "a sky130_fd_sc_hd__inv_2.",
         "",
         f"The figures below are the macro bench's at each place where {girb.label()} ran it, on "
         f"{MACRO_NETLIST}. Clock to data is the slowest of the 32 reads, energy is the supply energy of a read or "

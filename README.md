@@ -20,23 +20,24 @@ girb/stimulus.py. The column, the slice, the array and their periphery cells are
  | control            |--------->| row decoder        |-----------+
  | input latches      |  a[5:2]  | predecoders gated  |           |
  | address replica    |          | by wl_en, drivers  |           |
- | se timer, le from  |          +--------------------+           |
- | completion         |                                           |
+ | precharge timer    |          +--------------------+           |
  +--+-------------+---+                                           |
-    | a[1:0]      | pch_b se le wen d[3:0]                        |
+    | a[1:0]      | pch_b wen d[3:0]                              |
     | rd_en wr_en |                                               |
- +--v-----------+ |          +------------------------------------v--+
- | column       | rsel_b, wsel | 16 x 16 bit cells, precharge and     |
- | decoder      |------------->| a 4:1 mux leg on every column        |
- +--------------+ |          +----------------+---------------------+
-                  |                           | rbl rblb wbl wblb, per bit
-                  |          +----------------v---------------------+
-                  +--------->| 4 x (write driver, sense amplifier   |
-                  |  pending |      with hold latch)                 |
-                  +<---------+----------------+---------------------+
-                     [3:0]                    v dout[3:0]
+ +--v-----------+ |          +------------------------------------v--+---------+
+ | column       | rsel_b, wsel | 16 x 16 bit cells, precharge and     | replica |
+ | decoder      |------------->| a 4:1 mux leg on every column        | column  |
+ +--------------+ |          +----------------+---------------------+---------+
+                  |                           | rbl rblb wbl wblb     ^      | replica_bl
+                  |          +----------------v-----------------+     |      |
+                  +--------->| 4 x (write driver, sense          |  +--+------v--+
+                             |      amplifier with hold latch)  |<-| sense timer|<- rd_en
+                             +---+--------------------------+---+  +------------+ se
+                          pending|[3:0]   +------------+   ^ le
+                                 +------->| completion |---+
+                                          +------------+
+                                             dout[3:0]
 ```
-
 Bit b of every word lives in columns 4b to 4b+3, and addr[1:0] selects the column. The row is addr[5:2].
 
 ## Ports
@@ -53,19 +54,32 @@ Bit b of every word lives in columns 4b to 4b+3, and addr[1:0] selects the colum
 | vdd_array | supply | Supply of the 256 bit cells and the bitline precharge, 1.8 V nominal, kept apart from vdd so that array standby can be measured |
 | vss | supply | Ground |
 
-Inputs are sampled at the rising edge of clk with a setup of 2 ns and a hold of 0 ns. we, addr and din pass
+Inputs are sampled at the rising edge of clk with a setup of 2 ns and a hold of 0 ns, for clk edges of up to
+400 ps (10 to 90 %). The hold is the one that the pin_hold bench shows: every pin crossing half 0 ns after clk
+does so, with 40 ps input edges through 50 ohm and a 400 ps clk edge, in both directions and at every corner,
+and at mean less 3 sigma of 50 mismatch seeds at ss_cold its least latch margin is 586 mV. we, addr and din pass
 through a latch, transparent only while clk is low and precharge is on, and a second stage that changes once a
 cycle just after the rising edge. cs has the latch alone, because it gates the access at the edge itself. The
-latches are driven by the raw clk, and the pins drive their pass gates directly.
+latches are driven by the raw clk. Each pin reaches its pass gates through an always-on transmission gate
+(0.42/0.3 um), whose delay outlasts the closing of the nmos side, so an input that changes at the clk edge is not
+taken in.
 
 A latched cs high starts the internal access clock, which clocks the second stages, the timer and precharge.
 With cs low nothing but the input latches moves. The data flops' second stages are clocked in writes only, so
 d[3:0] hold through reads. The wordline enable waits for precharge off and for a replica of the address path: a
 copy of a flop's second stage that makes the slower falling edge in every access, into a wire as long as the
 longest address route and copies of a0's decoder inputs. A timer of four starved stages from wl_en gives precharge
-back and se. Each sense amplifier reports its decision on pending (a NOR2 of its decision nodes), and le rises
-only once all four bits have decided, so the hold latch never opens on an undecided amplifier. le falls at the
-clk fall, before se resets the amplifiers.
+back and reopens the latches once the wordline has fallen.
+
+se is timed by the cells. A replica column at the far end of the wordlines from the row drivers holds 16 cells
+whose qb is tied to vdd in the drawing, so each holds 0 whatever its power-up state. The first three open on a
+replica wordline that spans only them, driven from rd_en in reads only by a driver scaled to a real wordline's
+delay, and discharge the replica bitline, which carries a column's precharge, mux leg and wire. One inverter on
+the replica bitline drives se once it has fallen below its trip point, a little above half of vdd. The other 13
+cells are tied off with their wordlines at vss. se falls when precharge restores the replica bitline after the
+clk fall. Each sense amplifier reports its decision on pending (a NOR2 of its decision nodes), and the completion
+gate beside the four amplifiers raises le only once all four bits have decided, so the hold latch never opens on
+an undecided amplifier. le falls at the clk fall, before se resets the amplifiers.
 
 ## Results
 
