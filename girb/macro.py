@@ -1,5 +1,5 @@
 """Scores a macro bench run: correct bits, clock-to-data access, energy per access and per idle cycle, the split
-at se and the hold latch enable after the decision."""
+at se, and the hold latch enable after the decision and its delay from it."""
 
 import os
 import sys
@@ -58,25 +58,46 @@ def value_at(time, wave, when):
     return float(np.interp(when, time, wave))
 
 
-def decision_lead(time, waves, clock, stop, vdd):
-    """Time from the last bit's decision (one or zero past 90 % of vdd) to le at 10 %, in ns, for the read
-    whose clock edge is at `clock`; None when a bit never decides or le never rises."""
+def last_decision(time, waves, clock, stop, level):
+    """When the last bit's decision node (one or zero, whichever rises first) crosses the level, for the read
+    whose clock edge is at `clock`; None when a bit never decides."""
     decided = []
     for bit in range(BITS):
         first = []
         for node in ("one", "zero"):
-            edges, sense = crossings(time, waves[f"{node}{bit}"], 0.9 * vdd)
+            edges, sense = crossings(time, waves[f"{node}{bit}"], level)
             edges = edges[(sense > 0) & (edges > clock) & (edges < stop)]
             if len(edges):
                 first.append(edges[0])
         if not first:
             return None
         decided.append(min(first))
-    edges, sense = crossings(time, waves["le"], 0.1 * vdd)
+    return max(decided)
+
+
+def enable_rise(time, waves, clock, stop, level):
+    edges, sense = crossings(time, waves["le"], level)
     edges = edges[(sense > 0) & (edges > clock) & (edges < stop)]
-    if not len(edges):
+    return edges[0] if len(edges) else None
+
+
+def decision_lead(time, waves, clock, stop, vdd):
+    """Time from the last bit's decision (one or zero past 90 % of vdd) to le at 10 %, in ns; None when a bit
+    never decides or le never rises."""
+    decided = last_decision(time, waves, clock, stop, 0.9 * vdd)
+    enable = enable_rise(time, waves, clock, stop, 0.1 * vdd)
+    if decided is None or enable is None:
         return None
-    return edges[0] - max(decided)
+    return enable - decided
+
+
+def decision_path(time, waves, clock, stop, vdd):
+    """Time from the last bit's decision node at half of vdd to le at half, in ns; None as above."""
+    decided = last_decision(time, waves, clock, stop, 0.5 * vdd)
+    enable = enable_rise(time, waves, clock, stop, 0.5 * vdd)
+    if decided is None or enable is None:
+        return None
+    return enable - decided
 
 
 def cycle_energy(time_s, charge, vdd, indices):
@@ -134,6 +155,7 @@ def score(waves, levels):
     access = []
     splits = []
     leads = []
+    paths = []
     undecided = 0
     for index, cycle in enumerate(sequence):
         start, stop = edge_ns(index), edge_ns(index) + PERIOD_NS
@@ -160,10 +182,12 @@ def score(waves, levels):
                 splits += [abs(value_at(time, waves[f"rbl{b}"], fire[0]) - value_at(time, waves[f"rblb{b}"], fire[0]))
                            for b in range(BITS)]
             lead = decision_lead(time, waves, clock, stop, vdd)
-            if lead is None:
+            path = decision_path(time, waves, clock, stop, vdd)
+            if lead is None or path is None:
                 undecided += 1
             else:
                 leads.append(lead)
+                paths.append(path)
 
     reads = sum(cycle.kind == "read" for cycle in sequence)
     if transitions != reads * BITS or stray_transitions or cells_wrong:
@@ -187,6 +211,7 @@ def score(waves, levels):
     # a read with no decision or no le edge leaves the figure out, so that its row fails
     if leads and not undecided:
         figures["le_after_decision_ps"] = min(leads) * 1e3
+        figures["le_path_ns"] = max(paths)
     return figures
 
 

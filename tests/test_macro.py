@@ -26,7 +26,8 @@ def ramp(changes, time, edge=0.15):
     return np.interp(time, points_t, points_v)
 
 
-def waves(slow=None, stuck_bit=None, glitch_cycle=None, late_bit=None, early_le=None, idle_charge=0.0):
+def waves(slow=None, stuck_bit=None, glitch_cycle=None, late_bit=None, early_le=None, late_le_cycle=None,
+          idle_charge=0.0):
     sequence = cycles()
     time = np.arange(0, edge_ns(len(sequence)) + STEP_NS / 2, STEP_NS)
     data = {"time": time * 1e-9, "clk": ramp(clock_levels(len(sequence)), time),
@@ -39,7 +40,8 @@ def waves(slow=None, stuck_bit=None, glitch_cycle=None, late_bit=None, early_le=
     for index, cycle in enumerate(sequence):
         if cycle.kind == "read":
             enable += [(edge_ns(index) + 1.3, 1), (edge_ns(index) + 10.5, 0)]
-            latch += [(edge_ns(index) + (early_le or LE_NS), 1), (edge_ns(index) + 10.2, 0)]
+            rise = early_le or LE_NS + (0.2 if index == late_le_cycle else 0.0)
+            latch += [(edge_ns(index) + rise, 1), (edge_ns(index) + 10.2, 0)]
             for bit in range(BITS):
                 decide = DECIDE_NS + (0.3 if bit == late_bit else 0.0)
                 decisions[bit] += [(edge_ns(index) + decide, 1), (edge_ns(index) + 10.6, 0)]
@@ -115,12 +117,27 @@ def test_le_before_the_decision_reads_negative():
     assert score(waves(early_le=1.2), levels())["le_after_decision_ps"] < -300
 
 
+def test_le_path_from_the_decision_at_half():
+    # both ramps are centred on their half points
+    assert score(waves(), levels())["le_path_ns"] == pytest.approx(LE_NS - DECIDE_NS, abs=0.005)
+    late = score(waves(late_bit=1), levels())["le_path_ns"]
+    assert late == pytest.approx(LE_NS - DECIDE_NS - 0.3, abs=0.005)
+
+
+def test_le_path_takes_the_worst_read():
+    reads = [i for i, c in enumerate(cycles()) if c.kind == "read"]
+    for cycle in (reads[0], reads[-1]):
+        path = score(waves(late_le_cycle=cycle), levels())["le_path_ns"]
+        assert path == pytest.approx(LE_NS - DECIDE_NS + 0.2, abs=0.005)
+
+
 def test_undecided_read_leaves_the_lead_out():
     data = waves()
     data["zero1"] = np.zeros_like(data["time"])
     figures = score(data, levels())
     assert figures["undecided_reads"] == 32
     assert "le_after_decision_ps" not in figures
+    assert "le_path_ns" not in figures
 
 
 def test_idle_energy_is_apart_from_access_energy():
