@@ -68,6 +68,8 @@ xn1 pending one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xn2 pending zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xp1 mid one vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp2 pending zero mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pending's wire inside the drawn cell, from its extraction
+cwire pending vss 2f
 .ends
 
 xdut clk cs we addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3
@@ -84,9 +86,10 @@ xcol a0 a1 a0_b a1_b rd_en wr_en rsel_b0 rsel_b1 rsel_b2 rsel_b3
 * next stages
 * pch_b: 16 precharge cells (2.5 um of pmos gate each), 4 sense amplifier precharges (2.1 um), wire across 16 columns
 cpch pch_b 0 70f
-* se: 4 sense amplifier tails and resets; le: 4 hold latch gate pairs (their wires are in the blocks)
+* se: 4 sense amplifier tails and resets; le: 4 hold latch gate pairs with their wire in the cell, 3.9 fF each
+* (the wires between the blocks are estimated in the blocks)
 cse se 0 13f
-cle le 0 5f
+cle le 0 15.6f
 * wen: two nand inputs in each of 4 write drivers, and wire; d0 to d3: one write driver data input, 3.1 um of gate
 cwen wen 0 22f
 cd0 d0 0 5f

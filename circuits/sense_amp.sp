@@ -22,15 +22,18 @@ xin foot rbl tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.5
 xin_b foot_b rblb tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail tail se vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* decision inverters, strong nmos for a trip point under mid-rail (0.79 V at tt), so that neither fires while both sides sag together
-* the pmos is off in reset, so it is 0.18 long against leakage and 0.5 wide to keep its drive
+* decision inverters, strong nmos for a trip point near mid-rail (0.81 V at tt, 0.84 V at fs_hot), so that neither
+* fires while both sides sag together; at a 200 mV split the losing side stays above 0.9 V at every corner
+* the pmos is off in reset, so it is 0.18 long against leakage; it is 1.1 wide for a sharp rising edge into the
+* completion nor2 and the hold latch (half to 90 % in about 80 ps at tt, against 120 ps at 0.5)
 xone_n one sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xone_p one sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xone_p one sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xzero_n zero sense_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xzero_p zero sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xzero_p zero sense_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
-* completion, high until one or zero rises; the control holds le low until every bit has decided
-* 0.84 nmos for a fast fall into about 90 um of wire; the series pmos only restore it during precharge, so they are small
+* completion, high until one or zero rises; the completion block holds le low until every bit has decided
+* 0.84 nmos for a fast fall into up to 36 um of wire and the completion nor2's 1.7 pmos gate; the series pmos only
+* restore it during precharge, so they are small
 xpend_n1 pending one vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpend_n2 pending zero vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpend_p1 pend_mid one vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -325,10 +325,13 @@ def draw_sense_amp(layout, name="sense_amp"):
     d.rect("psdm", cx - 2.585, latch_p_y - 0.125, cx + 2.585, latch_p_y + 0.545)
     latch_p_mid = latch_p_y + 0.21
     vdd_track = 5.15
-    for index, below in ((1, 0), (3, 3)):
+    # the right vdd contact sits under the vdd track on a met1 jog, clear of the decision pmos above it
+    vdd_jog = vdd_track - 0.35
+    for index, below, top in ((1, 0, vdd_track), (3, 3, vdd_jog)):
         d.rect("li", min(latch_p[index], reset[below]) - HALF, reset_y + 0.21,
                max(latch_p[index], reset[below]) + HALF, latch_p_mid)
-        up(d, latch_p[index], latch_p_mid, vdd_track, pad=False)
+        up(d, latch_p[index], latch_p_mid, top)
+    d.rect("met1", latch_p[3] - 0.145, vdd_jog, latch_p[3] + 0.145, vdd_track)
     # sense_b: inner gates bridged below, on a met1 track with both outer drains
     sense_b_low = latch_p_y - 0.32
     d.rect("poly", latch_p_gates[1][0], sense_b_low - 0.135, latch_p_gates[2][1], latch_p_y - 0.13)
@@ -418,12 +421,13 @@ def draw_sense_amp(layout, name="sense_amp"):
     # decision inverters: one sense vss sense_b zero
     pair_x = set_x + 1.51 + 0.34
     pair_n, pair_gates = d.mos("n", pair_x, n_bottom, 0.84, [0.15] * 2)
-    pair_p, pair_p_gates = d.mos("p", pair_x - 0.03, p_top - 0.5, 0.5, [0.18] * 2)
+    # the pmos reach down over the vdd track, their poly a spacing clear of the latch's sense pad
+    pair_p_width = 1.1
+    pair_p, pair_p_gates = d.mos("p", pair_x - 0.03, p_top - pair_p_width, pair_p_width, [0.18] * 2)
     long_straps(pair_gates, pair_p_gates)
     up(d, pair_n[1], n_bottom + 0.42, vss_track)
-    # the pmos source shares the latch pmos's vdd contact, which stands too close for one of its own
-    vertical(d, "li", pair_p[1], p_top - 0.25, vdd_track)
-    horizontal(d, "li", vdd_track, pair_p[1], latch_p[3])
+    # the source contact stays on the track, under pend_mid's met1
+    up(d, pair_p[1], p_top - pair_p_width / 2, vdd_track, pad=False)
     one_lane = (set_x + 1.51 + pair_x) / 2
     lane(one_lane, [(pair_n[0], n_mcon), (pair_p[0], p_mcon)])
     horizontal(d, "met1", pad_low, set_pad, one_lane)
