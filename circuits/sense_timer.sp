@@ -16,8 +16,8 @@ xdrive_p replica_wl wl_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872
 * one inverter on the replica bitline drives se itself, because three stages took 250 ps at tt and set se by
 * gate delay rather than by the cells; its pmos is wide for the 30 fF of se, which puts the trip above half of
 * vdd, and 0.18 long because it is off in standby with the replica bitline precharged
-xse_n se replica_bl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xse_p se replica_bl vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xse_n se replica_bl vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xse_p se replica_bl vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.18 ad=1.044 as=1.044 pd=8.18 ps=8.18
 
 * wire estimates, 0.15 fF/um
 * the replica wordline from the driver to the foot of the replica column's strap, 3 um
