@@ -38,16 +38,16 @@ vdin3 din3_src 0 pwl(0 0 2.90625n 0 3.09375n {vdd} 5.05625n {vdd} 5.24375n 0 14.
 rdin3 din3_src din3 50
 
 * sense amplifier completion
-* each bit decides 190 to 220 ps after se at every corner, bit 3 last; even bits read one and odd
-* bits zero, and each pending line comes from a copy of the amplifier's nor2
+* each bit decides 250 to 280 ps after se, as the macro bench's reads at tt, bit 3 last; even bits read one and
+* odd bits zero, and each pending line comes from a copy of the amplifier's nor2
 ese se_copy 0 se 0 1
-tdecide0 se_copy 0 decide0 0 z0=50 td=190p
+tdecide0 se_copy 0 decide0 0 z0=50 td=250p
 rdecide0 decide0 0 50
-tdecide1 se_copy 0 decide1 0 z0=50 td=200p
+tdecide1 se_copy 0 decide1 0 z0=50 td=260p
 rdecide1 decide1 0 50
-tdecide2 se_copy 0 decide2 0 z0=50 td=210p
+tdecide2 se_copy 0 decide2 0 z0=50 td=270p
 rdecide2 decide2 0 50
-tdecide3 se_copy 0 decide3 0 z0=50 td=220p
+tdecide3 se_copy 0 decide3 0 z0=50 td=280p
 rdecide3 decide3 0 50
 eone0 one0 0 decide0 0 1
 vzero0 zero0 0 0

@@ -24,8 +24,8 @@ cle le vss 10f
 cclk clk vss 9f
 .ends
 
-* nor2, its output edge on the le path rises through the series pmos, so they are 4 times the nmos; wider ones
-* load the pending lines more than they gain, and would bring le too close behind the decision node's top
+* nor2, its output edge on the le path rises through the series pmos, so they are 4 times the nmos; wider
+* ones load the pending lines more than they gain, and bring le too close behind the decision node's top at ff_hot
 * the pmos are off in standby with the pending lines high, so they are 0.18 long against leakage
 .subckt completion_nor2 a b y vdd vss
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
