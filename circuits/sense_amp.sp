@@ -25,7 +25,7 @@ xtail tail se vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.
 * decision inverters, strong nmos for a trip point near mid-rail (0.81 V at tt, 0.84 V at fs_hot), so that neither
 * fires while both sides sag together; at a 200 mV split the losing side stays above 0.9 V at every corner
 * the pmos is off in reset, so it is 0.18 long against leakage; it is 1.1 wide for a sharp rising edge into the
-* completion nor2 and the hold latch (half to 90 % in about 80 ps at tt, against 120 ps at 0.5)
+* completion nor2 and the hold latch (half to 90 % in about 65 ps at tt, against 115 ps at 0.5)
 xone_n one sense vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xone_p one sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.18 ad=0.319 as=0.319 pd=2.78 ps=2.78
 xzero_n zero sense_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
