@@ -24,14 +24,14 @@ cle le vss 10f
 cclk clk vss 9f
 .ends
 
-* nor2, its output edge on the le path rises through the series pmos, so they are 4 times the nmos; wider
-* ones load the pending lines more than they gain, and bring le too close behind the decision node's top at ff_hot
+* nor2, its output edge on the le path rises through the series pmos, at 1.2 um: 1.7 um brought le within 45 ps
+* of the decision node's top at ff_hot (le_after_decision), and 0.84 um added 50 ps to le at tt
 * the pmos are off in standby with the pending lines high, so they are 0.18 long against leakage
 .subckt completion_nor2 a b y vdd vss
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpa n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.18 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xpb y b n1 vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.18 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xpa n1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xpb y b n1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98
 .ends
 
 * nand3, skewed for its falling edge, which is on the le path: 4.0 series nmos into the le driver's 9.8 um of gate
@@ -47,10 +47,10 @@ xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1
 .ends
 
 * le driver for 26 fF: four hold latches' 0.84 gate pairs, 3.9 fF each with their wire in the cell, and 10 fF of le
-* the pmos drives the rising edge on the le path, 10 to 50 % in about 20 ps at tt, so that le opens late on the
-* decision node's top and still soon after its half point; it is off in standby with le low, so 0.18 long
+* the pmos drives the rising edge on the le path, at 5 um, where 9 um gained 3 ps of le_after_decision at ff_hot for 0.02 pJ an access;
+* it is off in standby with le low, so 0.18 long
 * le falls at the clk fall with time to spare, so the nmos is small
 .subckt completion_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=9.0 l=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends

@@ -120,6 +120,14 @@ Each failure met while designing Girb, with its cause and the fix. Figures name 
 
 **Split least at fs_hot.** The replica bitline is pulled by nmos alone, while the read split reaches the sense amplifier through the pmos read leg, so the replica runs ahead of the read at fs and the split at se was least there: 272 mV with four replica cells, a model margin of 6.2 sigma, because the offset sigma grows from 27 mV to 38 to 41 mV at the higher common mode of an early se. Three cells give 308 mV and 7.5 sigma at fs_hot, for 8 ps more at tt. Detecting the replica through a pmos leg of its own, to track the read leg, was tried on the schematic and failed: the leg cannot pull the detector's input below about |Vtp|, and se came 1.3 ns late at tt.
 
+**Input latches that took the value after the edge.** With inputs crossing half at the clk edge, 40 ps input edges and a 400 ps clk edge, held-1 latches flipped at tt, ss_cold, sf_hot and fs_hot (pin_hold bench), because a falling pin passed the nmos side while the NOR of clk and busy was still high. A minimum NOR of clk and busy beside each latch, in place of the shared one, held only at tt, sf_hot and ff_hot: a slow clk gives its nmos little overdrive as it passes threshold, so the gate still trailed clk by about 130 ps at ss_cold, and it added 16 fJ to every idle cycle. Each pin now reaches its latch through an always-on transmission gate. At 1 um long it was too slow for setup (the write latch reached 1.19 V 1.5 ns after its pin at tt), and 0.3 um gives 909 mV of latch margin at ss_cold with setup to spare.
+
+**le falling late at the clk fall.** With minimum pmos in the completion NAND3, the clk pmos alone raised the le driver's gate at the clk fall, and le fell only 352 ps before se at tt, against 1070 ps before. The clk pmos is 1.26 um wide (le_lead_ps 813 ps at tt, control bench).
+
+**Decision edge too slow for the new completion gate.** With the completion gate beside the amplifiers, le rose 40 ps after the decision node reached 90 % at tt, because the node's upper half took 115 ps through the 0.5 um pmos of the decision inverter. That pmos is now 1.1 um (upper half about 65 ps at tt).
+
+**le too close behind the decision at ff_hot.** Completion NOR2 pull-ups of 1.7 um and a 9 um le driver gave le_path_ns 0.279 ns at tt but le_after_decision 44.9 ps at ff_hot, under its 50 ps row (macro bench). Pull-ups of 0.84 um and a 5 um driver gave 85.7 ps at ff_hot and 0.385 ns at tt. The macro bench's own time points also make le_after_decision read low and le_path_ns high: the solver puts a point only every 60 to 100 ps through these edges, and the same decks with a point forced every 20 ps gave 94 ps at ff_hot and 0.246 ns at tt for the fast sizing. Forced points make a macro run 2.3 times as long, so the bench was left as it is, which errs on the safe side of le_after_decision.
+
 ## Self-test engine
 
 **Unregistered start.** start fed the enables of most flops directly and left 1.26 ns of setup slack at the slow corner under the 6 ns input budget. start is now registered on entry.

@@ -120,3 +120,24 @@ The control saved 0.39 pJ. The decoders gained 0.10 pJ from their wider drivers,
 gate for the same drive, and the slices 0.16 pJ from the completion gate and its 90 um line in every read and
 from the longer pmos of the decision inverters and the dout buffer. The idle cycles of the same run cost
 0.257 pJ each, against 0.70 pJ before the access clock stopped with cs.
+
+## Read timed by the replica
+
+The replica column, the sense timer and the completion gate beside the sense amplifiers moved the access energy as
+below (macro bench, tt, 27 C, `signoff sim signoff/girb.toml macro --corner tt --at temp=27 -j 1`). A read of the
+same run splits into its read and write cycles as given, from the bench's charge waveform.
+
+| Attempt | Design | energy_pj | read, write (pJ) | Result |
+|---|---|---|---|---|
+| 6 | se from the drawn replica column (three cells) through the sense timer, completion gate moved as it was | 3.916 | 4.268, 3.564 | 3.79 missed |
+| 7 | completion gate beside the amplifiers with short pending lines, decision pmos 1.1 um | 3.905 | 4.270, 3.539 | 3.79 missed |
+| 8 | se gate halved (0.6/3.6 um), completion NOR2 pull-ups 1.2 um and le driver 5 um | 3.874 | 4.209, 3.539 | 3.79 missed |
+
+Attempt 8 is `signoff sim signoff/girb.toml macro --corner tt --at temp=27 -j 1 --out build/lead/m11_tt`. A copy of
+the control bench's deck at tt with one supply for each of the new blocks (attempt 7's cells) gave, for one read:
+sense timer 0.159 pJ, replica column 0.074 pJ, completion gate 0.244 pJ, against 0.129 pJ for the completion gate
+as it was in the control. The reads of the macro bench cost 0.20 to 0.26 pJ more than before the replica (4.21 to 4.27
+against 4.01 pJ, the writes 3.54 against 3.55 pJ): the replica wordline and bitline swing in every read, rd_en and se run
+90 um to the far end of the array, and the shorter pending lines (0.13 pJ a read) were spent again on wider
+completion gates. access_energy stays under its 4 pJ row, and the 3.79 pJ of the periphery rework and the 3.6 pJ
+aim are missed after attempts 6 to 8.
