@@ -59,8 +59,8 @@ test:
 
 # the configurations run side by side, each into its own log, printed in turn once all have ended; a macro
 # bench run holds about 2 GB, so girb gets GIRB_JOBS cores and each drawn configuration one, which keeps
-# every run of the three together under 24 GB
-GIRB_JOBS ?= 7
+# every run of the three together under 24 GB; the drawn ones end within 8 minutes, so girb takes all 8
+GIRB_JOBS ?= 8
 signoff: netlists gds
 	mkdir -p build/logs
 	status=0; runs=""; for config in signoff/*.toml; do \

@@ -242,7 +242,7 @@ idempotent coupling cases that need a descending element, and bist_bench catches
 
 `make gds` draws the core with klayout.db into build/gds, and `make layout` follows it with
 `signoff run signoff/slice.toml`. girb/drawing.py holds the layers, the SKY130 logic rules and the drawing
-primitives, girb/layout_column.py the bit cell and the column, girb/layout_periphery.py the write driver and the
+primitives, girb/layout_column.py the bit cell, the column and the replica column, girb/layout_periphery.py the write driver and the
 sense amplifier, and girb/layout.py places them into the slice and the array.
 
 | Cell | Size (um) | Contents |
@@ -252,7 +252,8 @@ sense amplifier, and girb/layout.py places them into the slice and the array.
 | write driver | 8.86 x 6.30 | data inverter, enable NAND2 gates, line drivers |
 | sense amplifier | 8.86 x 17.15 | sense line precharge, reset, latch, input pair, tail, completion NOR2, hold latch, dout buffer |
 | slice | 10.33 x 46.80 | write driver, sense amplifier on it sharing vdd, one column above a 1 um channel |
-| array | 88.57 x 52.33 | 16 columns with separate selects for each mux position, four write drivers and sense amplifiers |
+| replica column | 5.45 x 23.00 | the column with every qb tied to vdd by an li strap, wordline bands cut 0.14 um short of both edges, three rows on a met2 replica wordline strap and the others on vss, mux leg tied off |
+| array | 94.02 x 52.33 | 16 columns with separate selects for each mux position, the replica column beyond column 15, four write drivers and sense amplifiers |
 
 The drawn bit cell covers 5.23 um2 against the 3.62 um2 of the rewritten area equations. It lies along the
 wordline, with both inverters side by side and the bitlines on met2. Its width is the sum of the two cross-coupling
@@ -275,7 +276,13 @@ couples 0.55 fF to sense against 0.07 fF from foot_b to sense_b, and rbl couples
 signoff/slice.toml passes Magic's DRC and the KLayout deck, netgen LVS (152 devices and 32 ports for the slice)
 and extraction, slice_read_write at every corner, and the planted layout fault (the wbl pull-down of the write
 driver drawn at its pull-up's width), which LVS catches. signoff/array.toml passes the same checks for the array
-(1844 devices and 43 ports) and array_read_write at every corner.
+(1947 devices and 45 ports) and array_read_write at every corner, and LVS of the replica column (103 devices and
+5 ports) sees the ties of its cells. In the extraction of the array the replica bitline carries 7.00 fF of
+wiring against 6.69 fF for a real bitline, and the replica wordline 8.05 fF, most of it from its strap beside the
+vdd rail through the column periphery.
+
+The decision inverters' pmos is 1.1 um wide (0.5 um before) for a sharper edge into the completion NOR2 and the
+hold latch, drawn over the vdd track with a source contact of its own. The cell's size is unchanged.
 
 ![Column slice layout](doc/plots/slice.png)
 
