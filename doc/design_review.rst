@@ -63,7 +63,8 @@ First review
        nothing.
      - blocks CI
      - The model's planted fault wires se from the input of its delay chain and is caught by a short bench.
-     - not built yet: waits for the read-error model (listed as pending)
+     - the model's planted fault, now se_from_replica_wordline since se comes from the replica
+       (finding 9 of the review of the read timed by the cells), caught by model_read_margin
    * - 8
      - The sense offset budget counted only the input pair.
      - costs margin
@@ -189,7 +190,8 @@ its findings concern them.
      - The model takes the wordline and se times and the split at the sense lines from a read of the
        extracted slice with the control and a row driver around it, and composes the access as
        t_se + t_sense(split(t_se)) + t_out. An own row at tt holds its read margin at se.
-     - own row model_read_margin, which catches the planted fault se_at_chain_input
+     - own row model_read_margin, which catches the planted fault se_from_replica_wordline (se_at_chain_input
+       until se came from the replica)
    * - 2
      - A command bench without samples gets the kit's models with mismatch switched off, so every offset
        sample of the model gives the same offset, the sigma is zero and the failure probability is zero or

@@ -246,6 +246,7 @@ def deck():
 
 STANDBY_SETTLE_NS = 20
 STANDBY_WINDOW_NS = 10
+STANDBY_TAIL_NS = 1
 
 
 def rail_check(presets, index, supply="v(vdd)"):
@@ -265,7 +266,10 @@ def standby_deck():
     presets = storage_nodes(prefix="xdut.") + periphery_nodes(sequence, prefix="xdut.")
     pins = sequence[0].pins
     pins["cs"] = 0
-    stop_ns = STANDBY_SETTLE_NS + STANDBY_WINDOW_NS
+    window_end = STANDBY_SETTLE_NS + STANDBY_WINDOW_NS
+    # the run goes on past the window, because its last time step gave a spike of -1.5 uA at tt that
+    # swung the window's mean negative
+    stop_ns = window_end + STANDBY_TAIL_NS
     lines = [
         "girb standby bench",
         "* typed by girb/stimulus.py (python3 -m girb.stimulus); do not edit by hand",
@@ -287,8 +291,8 @@ def standby_deck():
     lines += [f".tran 0.1n {stop_ns}n", "", ".control", "run"]
     lines += rail_check(presets, STANDBY_SETTLE_NS * 10)
     lines += [
-        f"meas tran array_current avg i(varray) from={STANDBY_SETTLE_NS}n to={stop_ns}n",
-        f"meas tran periphery_current avg i(vperiphery) from={STANDBY_SETTLE_NS}n to={stop_ns}n",
+        f"meas tran array_current avg i(varray) from={STANDBY_SETTLE_NS}n to={window_end}n",
+        f"meas tran periphery_current avg i(vperiphery) from={STANDBY_SETTLE_NS}n to={window_end}n",
         "let array_na = array_current * 1e9",
         "let periphery_na = periphery_current * 1e9",
         "let macro_na = array_na + periphery_na",

@@ -83,73 +83,98 @@ an undecided amplifier. le falls at the clk fall, before se resets the amplifier
 
 ## Results
 
-Every figure of girb's rows below comes from `signoff run signoff/girb.toml` on commit 33cc805 (2026-12-25), and
-those of the slice and the array from `signoff run signoff/slice.toml` and `signoff run signoff/array.toml` on the
-same drawn cells. The column, the slice, the write driver and the sense amplifier are drawn (see Layout), and
-every bench that holds them simulates their Magic extraction. The control block and the decoders are not drawn
-and stay schematic, with estimated wire loads for the drawn macro, so signoff reports these rows as met on the
-schematic. The bit cell rows use the schematic half cell, as the specification asks.
+Every figure of girb's rows below comes from `signoff run signoff/girb.toml` in the CI run of commit 780c72c
+(2026-12-25, `.ci/run` on a fresh clone), and those of the slice and the array from `signoff run
+signoff/slice.toml` and `signoff run signoff/array.toml` in the same run. The column, the replica column, the
+slice, the write driver and the sense amplifier are drawn (see Layout), and every bench that holds them simulates
+their Magic extraction. The control, the decoders, the sense timer and the completion gate are not drawn and stay
+schematic, with estimated wire loads for the drawn macro, so signoff reports these rows as met on the schematic.
+The bit cell rows use the schematic half cell, as the specification asks. The next commit splits
+model_read_margin into its tt row and a row for the other four corners, with the same figures.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | Checkerboard and inverse at 50 MHz, typical (macro_typical) | at least 128 bits | 128 | tt | extracted slices and columns | met |
 | Checkerboard and inverse at 50 MHz, every corner (macro_corners) | at least 128 bits | 128 | every corner | extracted slices and columns | met |
-| Clock-to-data read access (read_access) | at most 6 ns | 4.86 ns | ss_cold at -40 C | extracted slices and columns | met |
+| Clock-to-data read access (read_access) | at most 6 ns | 3.84 ns | ss_cold at -40 C | extracted slices and columns | met |
 | Read SNM (read_snm) | at least 150 mV | 237 mV | sf_hot | schematic bit cell | met |
 | Read SNM, mean minus 3 sigma of 100 seeds (read_snm_mismatch) | at least 50 mV | 232 mV | tt | schematic bit cell | met |
 | Write margin (write_margin) | at least 300 mV | 454 mV | fs_hot | schematic bit cell | met |
-| Sense offset over split, sigma of 50 seeds (sense_margin) | at most 0.167 | 0.056 | ss_cold | extracted slice and sense amplifier | met |
-| Array standby, vdd_array pin (standby) | at most 1000 nA | 107 nA | ff_hot | extracted slices and columns | met |
-| Energy per access (access_energy) | at most 4 pJ | 3.79 pJ | tt | extracted slices and columns | met, 5 % margin |
+| Sense offset over split, sigma of 50 seeds (sense_margin) | at most 0.167 | 0.120 | fs_hot | extracted slice and sense amplifier | met |
+| Array standby, vdd_array pin (standby) | at most 1000 nA | 114 nA | ff_hot | extracted slices and columns | met |
+| Energy per access (access_energy) | at most 4 pJ | 3.87 pJ | tt | extracted slices and columns | met, 3 % margin |
 | Drawn slice alone (slice_read_write) | at least 4 bits | 4 | every corner | extracted slice and columns | met |
 | Drawn 16 by 16 array (array_read_write) | at least 8 bits | 8 | every corner | extracted array | met |
-| Model access time against the slice (model_access) | at most 15 % | 0.56 % | tt | model against extracted reads of both polarities | met |
+| Model access time against the slice (model_access) | at most 15 % | 1.66 % | tt | model against extracted reads of both polarities | met |
 | March C- bench, failed checks (bist_bench) | 0 | 0 of 37 cases | | logic (Icarus) | met |
 | March C- reset test, unknown outputs (bist_reset) | 0 | 0 | | logic (Icarus) | met |
 | March C- engine routed, violations (bist_route) | 0 | 0 | | stock OpenROAD flow, sky130hd | met |
 | March C- slack with 5 % derate, slow and fast (bist_slack_slow, bist_slack_fast) | at least 0 ns | 0.81 and 0.26 ns | | routed engine | met |
 | Stretch: read SNM, mean minus 3 sigma at sf_hot and fs_hot | at least 30 mV | 134 mV | sf_hot | schematic bit cell | met |
-| Stretch: array standby (standby_low) | at most 300 nA | 107 nA | ff_hot | extracted slices and columns | met |
+| Stretch: array standby (standby_low) | at most 300 nA | 114 nA | ff_hot | extracted slices and columns | met |
 
 The project's own rows hold the timing of the periphery, its power and the checks of the pattern.
 
 | Own row | Limit | Worst | Where | Netlist |
 |---|---|---|---|---|
-| Address, data and we lines settled before wl_en, with the drawn macro's wire estimates (input_lead) | at least 100 ps | 193 ps | ff_hot | schematic control and decoders |
-| The same lead, mean less 3 sigma of 50 seeds (input_lead_mismatch) | at least 100 ps | 152 ps | ff_hot | schematic control and decoders |
-| Highest wordline outside its own access (wrong_row) | at most 162 mV | 0.6 mV | ff_hot | schematic control and decoders |
+| Read access, typical (access_typical) | at most 2.5 ns | 2.42 ns | tt | extracted slices and columns |
+| Read access, every corner (access_slow) | at most 4.0 ns | 3.84 ns | ss_cold | extracted slices and columns |
+| Model read margin at se, the lesser polarity (model_read_margin) | at least 6 sigma | 9.71 sigma | fs_hot (13.3 at tt) | model |
+| Every latched input as presented before the edge, pins moving at a hold of 0 ns (pin_hold) | 1 | 1 | every corner | schematic control |
+| Least latch margin in that closing, mean less 3 sigma of 50 seeds (pin_hold_mismatch) | at least 162 mV | 569 mV | ss_cold | schematic control |
+| Address, data and we lines settled before wl_en, with the drawn macro's wire estimates (input_lead) | at least 100 ps | 196 ps | ff_hot | schematic control and decoders |
+| The same lead, mean less 3 sigma of 50 seeds (input_lead_mismatch) | at least 100 ps | 155 ps | ff_hot | schematic control and decoders |
+| Highest wordline outside its own access (wrong_row) | at most 162 mV | 0.56 mV | ff_hot | schematic control and decoders |
 | Each access fires its own row, select and strobes only (select_ok) | 1 | 1 | every corner | schematic control and decoders |
-| le after the last bit's decision, one or zero at 90 % to le at 10 % (le_after_decision) | at least 50 ps | 91 ps | ff_hot | extracted slices and columns |
-| Whole macro in standby, every supply (macro_standby) | at most 1000 nA | 229 nA at ff_hot, 13.5 nA at tt | ff_hot | extracted slices and columns |
-| Energy of a cycle with cs low (idle_energy) | at most 0.3 pJ | 0.257 pJ | tt | extracted slices and columns |
-| Input latches reopen after the last wordline, wen and wsel (reopen_margin) | at least 100 ps | 483 ps | ff_hot | schematic control and decoders |
-| Precharge off before any wordline (precharge_lead) | at least 100 ps | 562 ps | ff_hot | schematic control and decoders |
-| Model read margin at se, the lesser polarity (model_read_margin) | at least 6 sigma | 28.7 sigma | tt | model |
+| le after the last bit's decision, one or zero at 90 % to le at 10 % (le_after_decision) | at least 50 ps | 55 ps | ff_hot | extracted slices and columns |
+| Whole macro in standby, every supply (macro_standby) | at most 1000 nA | 264 nA, see below | ff_hot | extracted slices and columns |
+| Energy of a cycle with cs low (idle_energy) | at most 0.3 pJ | 0.252 pJ | tt | extracted slices and columns |
+| Input latches reopen after the last wordline, wen and wsel (reopen_margin) | at least 100 ps | 491 ps | ff_hot | schematic control and decoders |
+| Precharge off before any wordline (precharge_lead) | at least 100 ps | 555 ps | ff_hot | schematic control and decoders |
 | One cell's leakage (cell_leakage) | at most 3.0 nA | 0.42 nA | ff_hot | schematic bit cell |
 
 Every cell matches the pattern after each idle cycle, after the first pass and at the end (cells_kept, 0 cells
 wrong at every corner), dout never moves outside a read (idle_dout_held), a cycle with cs low moves nothing
-(idle_quiet), every latched input equals the value presented before the edge (input_hold), and one column
-writes and reads both values (column_read_write). In standby the array draws 107 nA from vdd_array and the
-periphery 122 nA from vdd at ff_hot, 3.4 and 10.1 nA at tt.
+(idle_quiet), every latched input equals the value presented 0.15 ns before (input_hold), and one column writes
+and reads both values (column_read_write). The standby bench of that run gave 450 nA for the whole macro at
+ff_hot and -284 nA at tt, because the last time step of its transient, at the end of the averaging window, gave a
+spike of -1.5 uA. The bench now runs 1 ns past its window, and the run of
+`signoff sim signoff/girb.toml standby --corner tt,ff_hot -j 2` on the next commit gives the figures below.
 
-| Corner | access_ns | energy_pj | idle cycle (pJ) | split at se (mV) | le after the decision (ps) |
-|---|---|---|---|---|---|
-| tt | 3.07 | 3.79 | 0.257 | 766 | 141 |
-| ss_cold | 4.86 | 2.96 | 0.188 | 526 | 237 |
-| ss_cold at 85 C | 4.75 | 3.11 | 0.207 | 692 | 210 |
-| ff_hot | 2.26 | 4.88 | 0.375 | 993 | 91 |
-| sf_hot | 3.91 | 3.01 | 0.210 | 661 | 185 |
-| fs_hot | 3.93 | 3.23 | 0.228 | 798 | 164 |
+In standby the array draws 114 nA from vdd_array and the periphery 150 nA from vdd at ff_hot (264 nA in all),
+and 3.6 and 10.9 nA at tt (14.5 nA in all).
 
-The read access is 0.7 to 1.4 ns longer than before the periphery was reworked (2.33 ns at tt, 3.44 ns at
-ss_cold). The wordline reaches half 1.27 ns after clk at tt against 0.77 ns (control bench), because it waits
-for the replica of the address path with the drawn macro's wire estimates, and the hold latch now waits for the
-completion of all four bits. The access energy holds, but with less margin than the 10 % aimed at:
-the control saved 0.39 pJ an access, while the decoders and slices gained 0.26 pJ with their longer pmos and the
-completion lines (runs/energy.md), and signoff/pending keeps this open. The macro, standby and sense benches
-were run at the crossings outside the five corners on the periphery before this rework (runs/crossings.md), and
-have not been run there again.
+| Corner | access_ns | energy_pj | idle cycle (pJ) | split at se (mV) | le after the decision (ps) | decision to le (ns) |
+|---|---|---|---|---|---|---|
+| tt | 2.42 | 3.87 | 0.252 | 327 | 76 | 0.333 |
+| ss_cold | 3.84 | 3.04 | 0.191 | 296 | 145 | 0.547 |
+| ss_cold at 85 C | 3.60 | 3.17 | 0.208 | 267 | 123 | 0.471 |
+| ff_hot | 1.78 | 5.01 | 0.374 | 327 | 55 | 0.227 |
+| sf_hot | 3.03 | 3.10 | 0.207 | 314 | 96 | 0.409 |
+| fs_hot | 3.01 | 3.29 | 0.229 | 243 | 107 | 0.395 |
+
+The macro bench's split is the least of its 32 reads at the sense lines at the se edge. The sense bench gives, over
+50 mismatch seeds, a mean split of 375 mV (sigma 29.5 mV, least 314 mV) with se 2.41 ns after clk (sigma 39 ps)
+at ss_cold, and 351 mV (sigma 44 mV, least 276 mV) with se at 1.84 ns (sigma 29 ps) at fs_hot, where the split
+is least because the replica bitline is pulled by nmos alone while the read reaches the sense lines through the
+pmos read leg. The read is split into stages below by the model's transistor read of a 1 (ns from clk at half).
+
+| Stage | tt | ss_cold |
+|---|---|---|
+| wl_en | 0.97 | 1.56 |
+| wordline at half | 1.26 | 1.98 |
+| se | 1.48 | 2.36 |
+| decision (one at half) | 1.72 | 2.73 |
+| le | 1.99 | 3.17 |
+| dout0 (read of 1, read of 0) | 2.25, 2.29 | 3.54, 3.64 |
+
+The read access fell from 3.07 to 2.42 ns at tt and from 4.86 to 3.84 ns at ss_cold. The access energy rose from
+3.79 to 3.87 pJ, because the replica wordline and bitline swing in every read and rd_en and se run to the far end
+of the array (runs/energy.md), and the decision-to-le path is 0.333 ns at tt against the 0.30 ns aimed at.
+signoff/pending keeps both open. The macro bench's own time points make le_after_decision read low and the
+decision-to-le path long (design notes). The macro, standby and sense benches were run at the crossings outside
+the five corners on the periphery before the rework of the read (runs/crossings.md), and have not been run there
+again.
 
 signoff/pending lists what is still open, and CI prints it.
 
@@ -184,26 +209,26 @@ high, the state at the start of a decision, and integrates from 1/period to 1/(2
 the KLU solver, which breaks .noise.
 
 The model compares each polarity's access with its own transistor read of the extracted slice (clk to dout0 at
-50 %), and model_access holds the worse of the two errors. Its own row model_read_margin holds the lesser margin
-at 6 or more at tt, one failure in 1e9 reads, and catches the planted fault se_at_chain_input (se taken from
-wl_en, the input of its timer), under which the margin is -0.21. `make model` runs it at every corner into
-runs/model.md and plots doc/plots/read_failure.png and doc/plots/split.png.
+50 %), and model_access holds the worse of the two errors. Its own rows model_read_margin (tt) and
+model_read_margin_corners (the other four corners) hold the lesser margin at 6 or more, one failure in 1e9 reads.
+The planted fault se_from_replica_wordline wires the se gate to the replica wordline driver's input, so se rises
+with the replica wordline, and model_read_margin gives 2.85 sigma at tt under it (`signoff sim` of the model on a
+patched copy). `make model` runs the model at every corner into runs/model.md and plots
+doc/plots/read_failure.png and doc/plots/split.png.
 
 | Corner | Split at se (mV) | Offset mean (mV) | Offset sigma (mV) | Noise (mV) | Margin, 1 and 0 (sigma) | wl to se (ns) | wl to se for 1e-9 (ns) | Access of 1, model and read (ns) | Access of 0, model and read (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 792 | 5.7 | 27.4 | 0.74 | 28.7, 29.1 | 0.63 | 0.102 | 2.897, 2.881 | 2.921, 2.909 |
-| ss_cold | 547 | 8.9 | 29.1 | 0.59 | 18.5, 19.1 | 1.03 | 0.176 | 4.570, 4.548 | 4.645, 4.619 |
-| ff_hot | 1007 | 12.0 | 26.6 | 0.90 | 37.7, 38.3 | 0.46 | 0.070 | 2.147, 2.134 | 2.151, 2.147 |
-| sf_hot | 683 | 3.7 | 27.6 | 0.85 | 24.8, 24.9 | 0.85 | 0.126 | 3.682, 3.662 | 3.692, 3.678 |
-| fs_hot | 817 | 11.2 | 24.7 | 0.79 | 32.6, 33.5 | 0.84 | 0.144 | 3.693, 3.678 | 3.692, 3.672 |
+| tt | 435 | 2.6 | 32.9 | 1.10 | 14.5, 13.3 | 0.22 | 0.114 | 2.291, 2.254 | 2.312, 2.286 |
+| ss_cold | 405 | 7.9 | 30.3 | 0.74 | 13.2, 13.6 | 0.38 | 0.180 | 3.608, 3.542 | 3.695, 3.643 |
+| ff_hot | 481 | 19.9 | 30.3 | 1.42 | 15.4, 16.5 | 0.15 | 0.078 | 1.700, 1.677 | 1.706, 1.696 |
+| sf_hot | 409 | -2.5 | 32.1 | 1.19 | 13.0, 12.6 | 0.25 | 0.135 | 2.856, 2.810 | 2.873, 2.842 |
+| fs_hot | 356 | 18.7 | 34.7 | 1.26 | 9.7, 10.8 | 0.25 | 0.180 | 2.890, 2.839 | 2.893, 2.849 |
 
-These figures are from `make model` on commit 33cc805 (runs/model.md), and the split is the lesser of the two
-reads. The leakage droop is below 10 uV at every corner. The two polarities now differ by 30 ps or less. In the
-macro bench at tt before this rework, reads that drove dout low took 2.22 to 2.33 ns and reads that drove it high
-1.89 to 1.97 ns. The decision took 179 ps either way, but the hold latch's clear path pulls hold low while
-hold_b, which drives the dout buffer, rose only through a 0.42/0.3 um keeper, 283 ps from le against 90 ps for a
-set. Both keepers are now 0.18 um long and hold_b's is 0.84 um wide. The model's reads, with the other bits as
-one row of cells and estimated loads, are faster than the slowest of the macro bench's 32 reads (3.07 ns at tt).
+These figures are from the model bench of the CI run of 780c72c (runs/model.md, written from that run's model
+folder by `python3 -m girb.model --plot`), and the split is the lesser of the two reads. The model's reads carry
+the other bits as one row of cells and estimated loads, so their split is larger than the macro bench's least. The
+offset sigma is 30 to 35 mV, against 25 to 29 mV with the starved timer, because an earlier se meets the sense
+lines at a higher common mode. The leakage droop is below 10 uV at every corner.
 
 ## Self-test engine
 
@@ -288,11 +313,15 @@ hold latch, drawn over the vdd track with a source contact of its own. The cell'
 
 ## Run times
 
-`signoff run signoff/girb.toml` on commit 33cc805 took 18 min 29 s on 8 cores and 115 CPU minutes of user time.
-One macro bench run at tt on one thread with the extracted slices and columns and the KLU solver took 7 min 32 s
-(`signoff sim signoff/girb.toml macro --corner tt --at temp=27 -j 1`). The 50 samples of input_lead_mismatch
-take about 5.6 CPU minutes, and `make model` took 2 min 0 s with all five corners at once. The stock flow on the
-March C- engine takes about 80 s on two cores.
+The CI run of 780c72c (`.ci/run` on a fresh clone, 8 cores, girb on 7 of them) took 39 min. Its girb
+configuration spent 1600 s on the rows and 680 s on the planted faults, 9 min of which went to the replica fault,
+which then reran the model at all five corners one after the other. model_read_margin is therefore held at tt in
+a row of its own, which the fault reruns alone, and `make signoff` gives girb all 8 cores. One macro bench run at
+tt on one thread with the extracted slices, columns and replica column and the KLU solver takes about 9 min
+(`signoff sim signoff/girb.toml macro --corner tt --at temp=27 -j 1`, run by hand while designing), against
+7 min 32 s before the replica. The 50 samples of pin_hold_mismatch take about 14 CPU minutes, those of
+input_lead_mismatch about 5.6, and one model corner about 2 minutes. The stock flow on the March C- engine takes
+about 80 s on two cores.
 
 ## Sign-off
 
