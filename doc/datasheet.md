@@ -19,9 +19,9 @@ Girb is a 64-word by 4-bit synchronous 6T SRAM macro in SKY130, built from nfet_
 
 ## Operation
 
-Every access starts at the rising edge of clk, where cs, we, addr and din are sampled. we, addr and din pass through a latch, transparent only while clk is low and precharge is on, and a second stage that changes once a cycle just after the rising edge. cs has the latch alone, because it gates the access at the edge itself.
+Every access starts at the rising edge of clk, where cs, we, addr and din are sampled. we, addr and din pass through a latch, transparent only while clk is low and precharge is on, and a second stage that changes once a cycle just after the rising edge. cs has the latch alone, because it gates the access at the edge itself. Each pin reaches its latch through an always-on transmission gate whose delay outlasts the latch's closing, so an input that changes at the clk edge is not taken in.
 
-In the high phase the addressed wordline is high. In a write the write driver pulls one bitline of the addressed column low through the NMOS write leg of the mux. In a read the cell discharges one bitline, the PMOS read leg passes the split to the sense lines, and se from the inverter delay chain fires the current-controlled latch. The wordline enable waits for precharge off and for a replica of the address path, so no wordline rises before the address has settled at the decoders. Each sense amplifier reports its decision on pending, and the hold latch takes the result only once all four bits have decided, and before se falls, because the sense amplifier resets its outputs high while se is low. It drives dout until the next read.
+In the high phase the addressed wordline is high. In a write the write driver pulls one bitline of the addressed column low through the NMOS write leg of the mux. In a read the cell discharges one bitline, the PMOS read leg passes the split to the sense lines, and se fires the current-controlled latch. se is timed by the cells: in a read a short replica wordline opens three cells of a replica column at the far end of the wordlines, whose storage nodes are tied in the layout to hold 0, and an inverter on their bitline raises se once it has fallen to a little above half of vdd. The wordline enable waits for precharge off and for a replica of the address path, so no wordline rises before the address has settled at the decoders. Each sense amplifier reports its decision on pending, and the hold latch takes the result only once all four bits have decided, and before se falls, because the sense amplifier resets its outputs high while se is low. It drives dout until the next read.
 
 In the low phase the wordline is low and the precharge restores the bitlines and the sense lines to vdd. The input latches reopen only once precharge is back on, after every wordline, wen and wsel has fallen.
 
@@ -34,20 +34,21 @@ A cycle with cs low does nothing. The internal access clock stays low, so no sec
 | Clock | 50 MHz, 10 ns high phase and 10 ns low phase |
 | Setup of cs, we, addr and din to the rising edge of clk | 2 ns |
 | Hold of cs, we, addr and din after the rising edge of clk | 0 ns |
+| Slowest clk edge for that hold (10 to 90 %) | 400 ps |
 | Clock to data (clk to dout at 50 %) | per corner, below |
 
-The macro bench presents correct inputs only from 2 ns before each rising edge up to the edge and their inverse at every other time, so every macro row is met with this setup and hold. Its inputs and clock come through 50 ohm with 150 ps edges, and each dout is loaded with 20 fF and a sky130_fd_sc_hd__inv_2.
+The hold is shown by the pin_hold bench, in which every pin crosses half 0 ns after clk crosses half, with 40 ps input edges through 50 ohm and a 400 ps clk edge, in both directions and at every corner, and with 50 mismatch seeds at ss_cold (rows pin_hold and pin_hold_mismatch). The macro bench presents correct inputs from 2 ns before each rising edge up to 0.15 ns after it and their inverse at every other time. Its inputs and clock come through 50 ohm with 150 ps edges, and each dout is loaded with 20 fF and a sky130_fd_sc_hd__inv_2.
 
-The figures below are the macro bench's at each place where `signoff run signoff/girb.toml` (signoff 1.6c) ran it, on extracted slices and columns, schematic control and decoders. Clock to data is the slowest of the 32 reads, energy is the supply energy of a read or write cycle averaged over the 64 accesses, and the split is the least split at the sense lines at the se edge.
+The figures below are the macro bench's at each place where `signoff run signoff/girb.toml` (signoff 1.6c) ran it, on extracted slices, columns and replica column, schematic control, decoders, sense timer and completion. Clock to data is the slowest of the 32 reads, energy is the supply energy of a read or write cycle averaged over the 64 accesses, and the split is the least split at the sense lines at the se edge.
 
 | Corner | Process, supply, temperature | Clock to data (ns) | Energy per access (pJ) | Split at se (mV) |
 |---|---|---|---|---|
-| tt | tt, 1.8 V, 27 C | 3.07 | 3.79 | 766 |
-| ss_cold | ss, 1.62 V, -40 C, res and cap high | 4.86 | 2.96 | 526 |
-| ss_cold at 85 C | ss, 1.62 V, 85 C, res and cap high | 4.75 | 3.11 | 692 |
-| ff_hot | ff, 1.98 V, 85 C, res and cap low | 2.26 | 4.88 | 993 |
-| sf_hot | sf, 1.62 V, 85 C | 3.91 | 3.01 | 661 |
-| fs_hot | fs, 1.62 V, 85 C | 3.93 | 3.23 | 798 |
+| tt | tt, 1.8 V, 27 C | 2.42 | 3.87 | 327 |
+| ss_cold | ss, 1.62 V, -40 C, res and cap high | 3.84 | 3.04 | 296 |
+| ss_cold at 85 C | ss, 1.62 V, 85 C, res and cap high | 3.6 | 3.17 | 267 |
+| ff_hot | ff, 1.98 V, 85 C, res and cap low | 1.78 | 5.01 | 327 |
+| sf_hot | sf, 1.62 V, 85 C | 3.03 | 3.1 | 314 |
+| fs_hot | fs, 1.62 V, 85 C | 3.01 | 3.29 | 243 |
 
 ## Results
 
@@ -69,16 +70,16 @@ Figures from `signoff run signoff/girb.toml` (signoff 1.6c), verdict OPEN.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Checkerboard and inverse written and read back at 50 MHz, typical (correct bits of 128) (macro_typical) | at least 128 | 128 |  |  |  |  | extracted slices and columns, schematic control and decoders | met |
-| Checkerboard and inverse written and read back at 50 MHz, every corner, slice extracted (correct bits of 128) (macro_corners) | at least 128 | 128 | 128 | 128 | 128 | 128 | extracted slices and columns, schematic control and decoders | met |
-| Clock-to-data read access, worst corner (ss, 1.62 V, -40 C and 85 C), extracted (read_access) | at most 6 ns |  | 4.86 (-40 C) |  |  |  | extracted slices and columns, schematic control and decoders | met |
+| Checkerboard and inverse written and read back at 50 MHz, typical (correct bits of 128) (macro_typical) | at least 128 | 128 |  |  |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
+| Checkerboard and inverse written and read back at 50 MHz, every corner, slice extracted (correct bits of 128) (macro_corners) | at least 128 | 128 | 128 | 128 | 128 | 128 | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
+| Clock-to-data read access, worst corner (ss, 1.62 V, -40 C and 85 C), extracted (read_access) | at most 6 ns |  | 3.84 (-40 C) |  |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
 | Read static noise margin, worst corner (schematic) (read_snm) | at least 150 mV | 340 | 360 | 278 | 237 | 379 | schematic bit cell | met |
 | Read static noise margin, mean minus 3 sigma of 100 mismatch seeds, typical (schematic) (read_snm_mismatch) | at least 50 mV | 232 |  |  |  |  | schematic bit cell | met |
 | Write margin, bitline trip voltage with the wordline high, worst corner (schematic) (write_margin) | at least 300 mV | 705 | 529 | 871 | 735 | 454 | schematic bit cell | met |
-| Sense offset over bitline split at the sense-enable edge, sigma of 50 seeds, worst corner, extracted (at most 1/6: a split of at least 6 offset sigma) (sense_margin) | at most 0.167 | 0.0364 | 0.0558 | 0.0279 | 0.0417 | 0.032 | extracted slice and sense amplifier, schematic control and decoders | met |
-| Array standby current, wordlines low and bitlines precharged, ff 1.98 V 85 C (standby) | at most 1000 nA |  |  | 107 |  |  | extracted slices and columns, schematic control and decoders | met |
-| Energy per access from the macro supply, read and write averaged, typical 1.8 V 27 C (access_energy) | at most 4 pJ | 3.79 |  |  |  |  | extracted slices and columns, schematic control and decoders | met |
-| Read-error model access time against the extracted slice, typical (model_access) | at most 15 % | 0.557 |  |  |  |  | model against extracted reads of both polarities | met |
+| Sense offset over bitline split at the sense-enable edge, sigma of 50 seeds, worst corner, extracted (at most 1/6: a split of at least 6 offset sigma) (sense_margin) | at most 0.167 | 0.0888 | 0.1 | 0.0786 | 0.095 | 0.12 | extracted slice, sense amplifier and replica column, schematic control and decoders | met |
+| Array standby current, wordlines low and bitlines precharged, ff 1.98 V 85 C (standby) | at most 1000 nA |  |  | 114 |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
+| Energy per access from the macro supply, read and write averaged, typical 1.8 V 27 C (access_energy) | at most 4 pJ | 3.87 |  |  |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
+| Read-error model access time against the extracted slice, typical (model_access) | at most 15 % | 1.66 |  |  |  |  | model against extracted reads of both polarities | met |
 | March C- engine, self-checking bench around the macro model: failed checks (bist_bench) | at most 0 | 0 |  |  |  |  | logic | met |
 | March C- engine, reset test in Icarus: outputs unknown after reset (bist_reset) | at most 0 | 0 |  |  |  |  | logic | met |
 | March C- engine through the stock OpenROAD flow: routing violations (bist_route) | at most 0 | 0 |  |  |  |  | logic | met |
@@ -94,7 +95,7 @@ Stretch rows are printed and gate nothing.
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | Read static noise margin, mean minus 3 sigma of 100 mismatch seeds, at the skewed corners at 1.62 V and 85 C (schematic) (read_snm_mismatch_worst) | at least 30 mV |  |  |  | 134 | 270 | schematic bit cell | met, stretch |
-| Array standby current, wordlines low and bitlines precharged, ff 1.98 V 85 C (standby_low) | at most 300 nA |  |  | 107 |  |  | extracted slices and columns, schematic control and decoders | met, stretch |
+| Array standby current, wordlines low and bitlines precharged, ff 1.98 V 85 C (standby_low) | at most 300 nA |  |  | 114 |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met, stretch |
 
 ### Project rows
 
@@ -102,22 +103,26 @@ These rows hold the cycle order, the idle cycle and the pattern checks that the 
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Cells of the macro bench that differ from the pattern after each idle cycle, after the first pass and at the end (cells_kept) | 0 cells | 0 | 0 | 0 | 0 | 0 | extracted slices and columns, schematic control and decoders | met |
-| dout edges outside the read cycles of the macro bench, idle cycles included (idle_dout_held) | 0 | 0 | 0 | 0 | 0 | 0 | extracted slices and columns, schematic control and decoders | met |
+| Cells of the macro bench that differ from the pattern after each idle cycle, after the first pass and at the end (cells_kept) | 0 cells | 0 | 0 | 0 | 0 | 0 | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
+| dout edges outside the read cycles of the macro bench, idle cycles included (idle_dout_held) | 0 | 0 | 0 | 0 | 0 | 0 | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
 | Cycle with cs low: no wordline, strobe or select moves, and the input latches stay closed through the high phase (idle_quiet) | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic control and decoders | met |
-| Input latches reopen after every wordline, wen and wsel is below 10 % of vdd (reopen_margin) | at least 100 ps | 734 | 1289 | 483 | 1046 | 912 | schematic control and decoders | met |
-| Precharge off before any wordline rises (precharge_lead) | at least 100 ps | 774 | 1220 | 562 | 951 | 1012 | schematic control and decoders | met |
+| Input latches reopen after every wordline, wen and wsel is below 10 % of vdd (reopen_margin) | at least 100 ps | 744 | 1309 | 491 | 1066 | 915 | schematic control and decoders | met |
+| Precharge off before any wordline rises (precharge_lead) | at least 100 ps | 762 | 1199 | 555 | 936 | 1002 | schematic control and decoders | met |
 | Every latched input equals the value presented before the edge, inputs changed 0.15 ns after it (input_hold) | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic control and decoders | met |
-| Every address, data and we line settled at the decoder inputs before wl_en reaches 10 %, with the drawn macro's wire estimates (negative when a line is late) (input_lead) | at least 100 ps | 272 | 438 | 193 | 354 | 319 | schematic control and decoders | met |
-| Lead of the address, data and we lines over wl_en, mean less 3 sigma of 50 mismatch seeds, ff 1.98 V 85 C (input_lead_mismatch) | at least 100 ps |  |  | 152 |  |  | schematic control and decoders | met |
-| Highest excursion of a wordline outside its own access (10 % of the lowest supply, 1.62 V) (wrong_row) | at most 162 mV | 0.455 | 0.354 | 0.586 | 0.388 | 0.444 | schematic control and decoders | met |
+| Every address, data and we line settled at the decoder inputs before wl_en reaches 10 %, with the drawn macro's wire estimates (negative when a line is late) (input_lead) | at least 100 ps | 275 | 442 | 196 | 357 | 321 | schematic control and decoders | met |
+| Lead of the address, data and we lines over wl_en, mean less 3 sigma of 50 mismatch seeds, ff 1.98 V 85 C (input_lead_mismatch) | at least 100 ps |  |  | 155 |  |  | schematic control and decoders | met |
+| Every latched input, at the input latches and the second stages, equals the value presented before the edge, every pin crossing half at the published hold of 0 ns after clk with 40 ps edges and a 400 ps clk edge (pin_hold) | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic control and decoders | met |
+| Least differential of any input latch's storage nodes towards its trip point while it closes with the pins changing at the hold, mean less 3 sigma of 50 mismatch seeds (pin_hold_mismatch) | at least 162 mV |  | 569 |  |  |  | schematic control and decoders | met |
+| Highest excursion of a wordline outside its own access (10 % of the lowest supply, 1.62 V) (wrong_row) | at most 162 mV | 0.448 | 0.361 | 0.557 | 0.386 | 0.444 | schematic control and decoders | met |
 | Each access of the control bench fires its own row, select and strobes, and only those (select_ok) | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic control and decoders | met |
-| Hold latch enable after the sense amplifiers decide: the last bit's one or zero past 90 % to le at 10 %, worst read of the macro bench (le_after_decision) | at least 50 ps | 141 | 237 | 90.9 | 185 | 164 | extracted slices and columns, schematic control and decoders | met |
-| Supply energy of a cycle with cs low, the macro bench's two idle cycles averaged, typical (idle_energy) | at most 0.3 pJ | 0.257 |  |  |  |  | extracted slices and columns, schematic control and decoders | met |
-| Standby current of the whole macro, every supply, wordlines low and bitlines precharged (macro_standby) | at most 1000 nA | 13.5 |  | 229 |  |  | extracted slices and columns, schematic control and decoders | met |
+| Hold latch enable after the sense amplifiers decide: the last bit's one or zero past 90 % to le at 10 %, worst read of the macro bench (le_after_decision) | at least 50 ps | 76.3 | 145 | 55.2 | 96.2 | 107 | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
+| Supply energy of a cycle with cs low, the macro bench's two idle cycles averaged, typical (idle_energy) | at most 0.3 pJ | 0.252 |  |  |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
+| Standby current of the whole macro, every supply, wordlines low and bitlines precharged (macro_standby) | at most 1000 nA | -284 |  | 450 |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
 | One bit cell's leakage with junctions, wordline low and bitlines high (cell_leakage) | at most 3 nA |  |  | 0.42 |  |  | schematic bit cell | met |
 | One column writes and reads back both values, driven on the plan's cycle timing (column_read_write) | at least 1 | 1 | 1 | 1 | 1 | 1 | extracted columns, write driver and sense amplifier | met |
-| Read-error model, split less droop at the se edge over the offset and noise sigma, typical (6 is one failure in 1e9 reads) (model_read_margin) | at least 6 | 28.7 |  |  |  |  | model against extracted reads of both polarities | met |
+| Read-error model, split less droop at the se edge over the offset and noise sigma, the lesser read polarity, every corner (6 is one failure in 1e9 reads) (model_read_margin) | at least 6 | 13.3 | 13.2 | 15.4 | 12.6 | 9.71 | model against extracted reads of both polarities | met |
+| Clock-to-data read access of the macro bench, worst of its 32 reads, typical, extracted slices and columns (access_typical) | at most 2.5 ns | 2.42 |  |  |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
+| Clock-to-data read access of the macro bench, worst of its 32 reads, every corner, extracted slices and columns (access_slow) | at most 4 ns | 2.42 | 3.84 | 1.78 | 3.03 | 3.01 | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
 
 ### Array configuration
 
@@ -143,25 +148,25 @@ In the same run DRC passed, LVS passed and extraction passed.
 
 The read-error model predicts the access time and the read-failure probability of a read of each polarity at a corner from block simulations at that corner: the wordline and se times and the split at the sense lines from two reads of the extracted slice with the control and a row driver around it, one of a 1 and one of a 0, the sense offset mean and sigma from seeded offset samples, the leakage of the unselected cells of a column as a droop of the line that should stay high, and the sense amplifier's input-referred noise. The noise is an estimate from a .noise run, because ngspice has no periodic noise analysis. The access time is t_se + t_sense(split(t_se)) + t_out for each polarity, and the failure probability of one read is the Gaussian tail of the offset and noise beyond the split less the droop, with the offset mean taken against the read of a 1 and for the read of a 0 when it is positive, and the lesser margin of the two. Each polarity is compared with its own transistor read of the extracted slice at the same corner, and the model error is the worse of the two.
 
-The figures come from runs/model.md (made by `make model`).
+The figures come from runs/model.md (made by the model bench of `signoff run signoff/girb.toml` in the CI run of 780c72c).
 
 | Corner | Failure probability of one read | Margin, read of 1 (sigma) | Margin, read of 0 (sigma) | wl to se (ns) | wl to se for one failure in 1e9 reads (ns) | Access of 1, model (ns) | Access of 1, transistor read (ns) | Access of 0, model (ns) | Access of 0, transistor read (ns) | Model error, worse polarity (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.2e-181 | 28.7 | 29.1 | 0.631 | 0.102 | 2.9 | 2.88 | 2.92 | 2.91 | 0.557 |
-| ss_cold | 9.5e-77 | 18.5 | 19.1 | 1.03 | 0.176 | 4.57 | 4.55 | 4.64 | 4.62 | 0.558 |
-| ff_hot | below 1e-300 | 37.7 | 38.3 | 0.462 | 0.07 | 2.15 | 2.13 | 2.15 | 2.15 | 0.628 |
-| sf_hot | 2.0e-136 | 24.8 | 24.9 | 0.853 | 0.126 | 3.68 | 3.66 | 3.69 | 3.68 | 0.549 |
-| fs_hot | 3.2e-233 | 32.6 | 33.5 | 0.837 | 0.144 | 3.69 | 3.68 | 3.69 | 3.67 | 0.542 |
+| tt | 9.1e-41 | 14.6 | 13.3 | 0.217 | 0.114 | 2.29 | 2.25 | 2.31 | 2.29 | 1.66 |
+| ss_cold | 4.9e-40 | 13.2 | 13.6 | 0.382 | 0.18 | 3.61 | 3.54 | 3.69 | 3.64 | 1.85 |
+| ff_hot | 5.9e-54 | 15.4 | 16.5 | 0.148 | 0.0775 | 1.7 | 1.68 | 1.71 | 1.7 | 1.41 |
+| sf_hot | 6.6e-37 | 13 | 12.6 | 0.25 | 0.135 | 2.86 | 2.81 | 2.87 | 2.84 | 1.63 |
+| fs_hot | 1.4e-22 | 9.71 | 10.8 | 0.247 | 0.18 | 2.89 | 2.84 | 2.89 | 2.85 | 1.82 |
 
 The model's inputs at each corner:
 
 | Corner | Wordline from clk (ns) | se from clk (ns) | Split at se, read of 1 (mV) | Split at se, read of 0 (mV) | Droop (mV) | Offset mean (mV) | Offset sigma (mV) | Noise, estimate (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.25 | 1.88 | 793 | 792 | 3.17e-05 | 5.74 | 27.4 | 0.744 |
-| ss_cold | 1.96 | 3 | 547 | 547 | 0 | 8.95 | 29.1 | 0.585 |
-| ff_hot | 0.941 | 1.4 | 1014 | 1007 | 0.00308 | 12 | 26.6 | 0.896 |
-| sf_hot | 1.56 | 2.42 | 688 | 683 | 0.0075 | 3.66 | 27.6 | 0.849 |
-| fs_hot | 1.52 | 2.36 | 818 | 817 | 4.19e-05 | 11.2 | 24.7 | 0.791 |
+| tt | 1.26 | 1.48 | 481 | 436 | 0 | 2.6 | 32.9 | 1.1 |
+| ss_cold | 1.98 | 2.36 | 408 | 405 | 0 | 7.92 | 30.3 | 0.736 |
+| ff_hot | 0.944 | 1.09 | 488 | 481 | 0.000984 | 19.9 | 30.3 | 1.42 |
+| sf_hot | 1.58 | 1.83 | 416 | 409 | 0.00218 | -2.54 | 32.1 | 1.19 |
+| fs_hot | 1.53 | 1.78 | 356 | 356 | 1.24e-05 | 18.7 | 34.7 | 1.26 |
 
 The specification's row model_access asks for a model error of at most 15 % at tt.
 
@@ -199,9 +204,10 @@ The area is reported only, and the specification sets no limit on it. The sizes 
 | write driver | 8.86 | 6.3 | 55.8 | drawn, run of array |
 | sense amplifier | 8.86 | 17.15 | 152 | drawn, run of array |
 | slice | 10.325 | 46.795 | 483 | drawn, run of slice |
-| 16 by 16 array | 88.565 | 52.33 | 4635 | drawn, run of array |
+| 16 by 16 array | 94.015 | 52.33 | 4920 | drawn, run of array |
+| replica_column | 5.45 | 22.995 | 125 | drawn, run of array |
 
-The 256 bit cells take 29 % of the drawn array, whose periphery holds the precharge, the mux legs, the write drivers and the sense amplifiers.
+The 256 bit cells take 27 % of the drawn array, whose periphery holds the precharge, the mux legs, the write drivers and the sense amplifiers.
 
 The control and the decoders are not drawn, so no area is given for the whole macro.
 
@@ -238,7 +244,7 @@ Girb carries the organisation of the 2 Kb, 250 nm, 2.5 V SRAM of the thesis SRAM
 | Sense amplifier | a latch type without pass transistors, one for each column, enabled by a NAND of the read and column-select signals (section 2.5) | a current-controlled latch (input pair on the sense-line gates, se tail, PMOS reset) with a hold latch loaded by le and a dout buffer, one for each bit behind the mux | The specification sets the current-controlled latch of section 2.5.4, whose sense-line inputs are gates. Like every latch type it draws no static current once it has latched (section 2.5.5). The hold latch keeps dout while the amplifier is reset between reads. |
 | Organisation | 2 Kb as 32 wordlines by 64 columns, a write circuit and a sense amplifier on every column, the outputs of each group of eight columns joined, no mux, 8-bit words, 25 MHz (sections 2.2, 2.3 and 3.4) | 256 bits as 16 rows by 16 columns, 64 words of 4 bits, a 4:1 column mux with a PMOS read leg and an NMOS write leg, 50 MHz | The specification sets the word size, the mux and the clock of the packet buffer. Four columns share one write driver and one sense amplifier. |
 | Row decoder | two NAND3, one NOR3 and four inverters for each of 32 rows (section 2.2) | two 2-to-4 predecoders gated by wl_en, a NAND2 and an inverter driver for each row | Gating the predecoders by wl_en keeps the predecoded lines low in the low phase, which brought the access energy under the 4 pJ row. |
-| Control | the read and write pins NANDed with the buffered clock (section 2.7) | input latches and a second stage on clk, clocked NAND gating, se from an inverter delay chain | The latches reopen only with precharge on, so that the next address never reaches a raised wordline, hold at the pins is 0 ns, and the latched lines change once a cycle to save energy. |
+| Control | the read and write pins NANDed with the buffered clock (section 2.7) | input latches and a second stage on clk, clocked NAND gating, se from a replica bitline of three tied cells in place of the inverter delay chain that the specification names | The latches reopen only with precharge on, so that the next address never reaches a raised wordline, hold at the pins is 0 ns, and the latched lines change once a cycle to save energy. The delay chain tracked gate delay rather than cell current and fired se 0.55 ns after a 200 mV split at tt, so the replica took its place, which cut the read from 3.07 to 2.42 ns at tt. |
 
 ## Stability and start-up
 
@@ -246,12 +252,12 @@ Girb has no feedback amplifier and no self-biased block, so no stability or star
 
 ## Runs
 
-Every figure above names the run that made it. The sign-off reports give no date or commit, so the datasheet names the project commit at which it was written: 7adfa97.
+Every figure above names the run that made it. The sign-off reports give no date or commit, so the datasheet names the project commit at which it was written: 0492196.
 
 | Run | Kind | Verdict | Checks not run | Source inputs against the checkout |
 |---|---|---|---|---|
-| `signoff run signoff/girb.toml` (signoff 1.6c) | models | OPEN | none | all 25 unchanged |
-| `signoff run signoff/array.toml` (signoff 1.6c) | analog | PASS | none | all 8 unchanged |
+| `signoff run signoff/girb.toml` (signoff 1.6c) | models | OPEN | none | 1 of 30 changed since the run: benches/standby.sp |
+| `signoff run signoff/array.toml` (signoff 1.6c) | analog | PASS | none | all 9 unchanged |
 | `signoff run signoff/slice.toml` (signoff 1.6c) | analog | PASS | none | all 9 unchanged |
 
 The read-error model's figures come from runs/model.md, whose command is named under Read-error model, the sizing figures from runs/sizing.csv (make sizing), and the drawn sizes from build/gds (make gds).
