@@ -316,7 +316,8 @@ hold latch, drawn over the vdd track with a source contact of its own. The cell'
 The CI run of 780c72c (`.ci/run` on a fresh clone, 8 cores, girb on 7 of them) took 39 min. Its girb
 configuration spent 1600 s on the rows and 680 s on the planted faults, 9 min of which went to the replica fault,
 which then reran the model at all five corners one after the other. model_read_margin is therefore held at tt in
-a row of its own, which the fault reruns alone, and `make signoff` gives girb all 8 cores. One macro bench run at
+a row of its own, which the fault reruns alone, and `make signoff` gives girb all 8 cores. The CI run of 3047532
+then took 28 min 30 s, 1524 s on girb's rows and 180 s on its faults, with the same verdicts. One macro bench run at
 tt on one thread with the extracted slices, columns and replica column and the KLU solver takes about 9 min
 (`signoff sim signoff/girb.toml macro --corner tt --at temp=27 -j 1`, run by hand while designing), against
 7 min 32 s before the replica. The 50 samples of pin_hold_mismatch take about 14 CPU minutes, those of
