@@ -613,7 +613,9 @@ def results_section(runs, girb):
     lines += ["### Specification rows", "", f"Figures from {girb.label()}, verdict {girb.report['verdict']}.", "",
               *table(header, girb.lines(binding)), ""]
     lines += [f"Array standby and energy per access are set at one corner each, ff_hot and tt. The energy at the "
-              "other corners is given under Timing.", ""]
+              "other corners is given under Timing. The sense_margin row divides each seed's sense offset, taken "
+              "with the two sense lines moved apart symmetrically about the common mode of that seed's own read at "
+              "the se edge, by the split of the same read.", ""]
     if stretch:
         lines += ["### Stretch rows", "", "Stretch rows are printed and gate nothing.", "",
                   *table(header, girb.lines(stretch)), ""]
@@ -643,8 +645,9 @@ def model_section(heading, model, girb, source):
         "The read-error model predicts the access time and the read-failure probability of a read of each "
         "polarity at a corner from block simulations at that corner: the wordline and se times and the split at "
         "the sense lines from two reads of the extracted slice with the control and a row driver around it, one "
-        "of a 1 and one of a 0, the sense offset mean and sigma from seeded offset samples, the leakage of the "
-        "unselected cells of a column as a droop of the line that should stay high, and the sense amplifier's "
+        "of a 1 and one of a 0, the sense offset mean and sigma from seeded offset samples, taken with the two "
+        "sense lines moved apart symmetrically about their common mode at the se edge of those reads, the leakage "
+        "of the unselected cells of a column as a droop of the line that should stay high, and the sense amplifier's "
         "input-referred noise. The noise is an estimate from a .noise run, because ngspice has no periodic noise "
         "analysis. The access time is t_se + t_sense(split(t_se)) + t_out for each polarity, and the failure "
         "probability of one read is the Gaussian tail of the offset and noise beyond the split less the droop, "

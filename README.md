@@ -157,7 +157,10 @@ The macro bench's split is the least of its 32 reads at the sense lines at the s
 50 mismatch seeds, a mean split of 375 mV (sigma 29.5 mV, least 314 mV) with se 2.41 ns after clk (sigma 39 ps)
 at ss_cold, and 351 mV (sigma 44 mV, least 276 mV) with se at 1.84 ns (sigma 29 ps) at fs_hot, where the split
 is least because the replica bitline is pulled by nmos alone while the read reaches the sense lines through the
-pmos read leg. The read is split into stages below by the model's transistor read of a 1 (ns from clk at half).
+pmos read leg. The sense bench takes each seed's offset in the same way, about the common mode of that seed's
+own read at the se edge, and sense_margin divides the offset by the split of the same read, which is larger than
+the macro bench's least split. The read is split into stages below by the model's transistor read of a 1 (ns from
+clk at half).
 
 | Stage | tt | ss_cold |
 |---|---|---|
@@ -197,8 +200,10 @@ droop of the line that should stay high.
 | Read-failure probability | P = Q(min(m1, m0)), the Gaussian upper tail |
 
 The offset is the input difference rbl - rblb above which the amplifier decides 1, and its mean mu_offset is
-taken with its sign, so a positive mean counts against the read of a 1 and for the read of a 0. margin_sigma is
-the lesser of m1 and m0.
+taken with its sign, so a positive mean counts against the read of a 1 and for the read of a 0. The search moves
+rbl and rblb apart symmetrically, each through 50 ohm, about their common mode at the se edge of the model's two
+reads (the mean of the two), rather than holding one line at vdd, which gives a larger sigma. margin_sigma is the
+lesser of m1 and m0.
 
 A command bench without samples gets the kit's models with mismatch switched off. The model therefore writes a
 copy of $SIGNOFF_HEADER for each offset sample with `.param MC_MM_SWITCH=1` and `.option seed=N`, for the fixed
