@@ -86,7 +86,7 @@ Figures from `signoff run signoff/girb.toml` (signoff 1.6c), verdict OPEN.
 | March C- engine, worst setup or hold slack at the slow corner with a 5% derate (bist_slack_slow) | at least 0 ns | 0.813 |  |  |  |  | logic | met |
 | March C- engine, worst setup or hold slack at the fast corner with a 5% derate (bist_slack_fast) | at least 0 ns | 0.257 |  |  |  |  | logic | met |
 
-Array standby and energy per access are set at one corner each, ff_hot and tt. The energy at the other corners is given under Timing.
+Array standby and energy per access are set at one corner each, ff_hot and tt. The energy at the other corners is given under Timing. The sense_margin row divides each seed's sense offset, taken with the two sense lines moved apart symmetrically about the common mode of that seed's own read at the se edge, by the split of the same read.
 
 ### Stretch rows
 
@@ -117,10 +117,11 @@ These rows hold the cycle order, the idle cycle and the pattern checks that the 
 | Each access of the control bench fires its own row, select and strobes, and only those (select_ok) | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic control and decoders | met |
 | Hold latch enable after the sense amplifiers decide: the last bit's one or zero past 90 % to le at 10 %, worst read of the macro bench (le_after_decision) | at least 50 ps | 76.3 | 145 | 55.2 | 96.2 | 107 | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
 | Supply energy of a cycle with cs low, the macro bench's two idle cycles averaged, typical (idle_energy) | at most 0.3 pJ | 0.252 |  |  |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
-| Standby current of the whole macro, every supply, wordlines low and bitlines precharged (macro_standby) | at most 1000 nA | -284 |  | 450 |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
+| Standby current of the whole macro, every supply, wordlines low and bitlines precharged (macro_standby) | at most 1000 nA | 14.5 |  | 264 |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
 | One bit cell's leakage with junctions, wordline low and bitlines high (cell_leakage) | at most 3 nA |  |  | 0.42 |  |  | schematic bit cell | met |
 | One column writes and reads back both values, driven on the plan's cycle timing (column_read_write) | at least 1 | 1 | 1 | 1 | 1 | 1 | extracted columns, write driver and sense amplifier | met |
-| Read-error model, split less droop at the se edge over the offset and noise sigma, the lesser read polarity, every corner (6 is one failure in 1e9 reads) (model_read_margin) | at least 6 | 13.3 | 13.2 | 15.4 | 12.6 | 9.71 | model against extracted reads of both polarities | met |
+| Read-error model, split less droop at the se edge over the offset and noise sigma, the lesser read polarity, typical (6 is one failure in 1e9 reads) (model_read_margin) | at least 6 | 13.3 |  |  |  |  | model against extracted reads of both polarities | met |
+| Read-error model margin at se, the lesser read polarity, at ss_cold, ff_hot, sf_hot and fs_hot (model_read_margin_corners) | at least 6 |  | 13.2 | 15.4 | 12.6 | 9.71 | model against extracted reads of both polarities | met |
 | Clock-to-data read access of the macro bench, worst of its 32 reads, typical, extracted slices and columns (access_typical) | at most 2.5 ns | 2.42 |  |  |  |  | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
 | Clock-to-data read access of the macro bench, worst of its 32 reads, every corner, extracted slices and columns (access_slow) | at most 4 ns | 2.42 | 3.84 | 1.78 | 3.03 | 3.01 | extracted slices, columns and replica column, schematic control, decoders, sense timer and completion | met |
 
@@ -146,7 +147,7 @@ In the same run DRC passed, LVS passed and extraction passed.
 
 ## Read-error model
 
-The read-error model predicts the access time and the read-failure probability of a read of each polarity at a corner from block simulations at that corner: the wordline and se times and the split at the sense lines from two reads of the extracted slice with the control and a row driver around it, one of a 1 and one of a 0, the sense offset mean and sigma from seeded offset samples, the leakage of the unselected cells of a column as a droop of the line that should stay high, and the sense amplifier's input-referred noise. The noise is an estimate from a .noise run, because ngspice has no periodic noise analysis. The access time is t_se + t_sense(split(t_se)) + t_out for each polarity, and the failure probability of one read is the Gaussian tail of the offset and noise beyond the split less the droop, with the offset mean taken against the read of a 1 and for the read of a 0 when it is positive, and the lesser margin of the two. Each polarity is compared with its own transistor read of the extracted slice at the same corner, and the model error is the worse of the two.
+The read-error model predicts the access time and the read-failure probability of a read of each polarity at a corner from block simulations at that corner: the wordline and se times and the split at the sense lines from two reads of the extracted slice with the control and a row driver around it, one of a 1 and one of a 0, the sense offset mean and sigma from seeded offset samples, taken with the two sense lines moved apart symmetrically about their common mode at the se edge of those reads, the leakage of the unselected cells of a column as a droop of the line that should stay high, and the sense amplifier's input-referred noise. The noise is an estimate from a .noise run, because ngspice has no periodic noise analysis. The access time is t_se + t_sense(split(t_se)) + t_out for each polarity, and the failure probability of one read is the Gaussian tail of the offset and noise beyond the split less the droop, with the offset mean taken against the read of a 1 and for the read of a 0 when it is positive, and the lesser margin of the two. Each polarity is compared with its own transistor read of the extracted slice at the same corner, and the model error is the worse of the two.
 
 The figures come from runs/model.md (made by the model bench of `signoff run signoff/girb.toml` in the CI run of 780c72c).
 
@@ -252,11 +253,11 @@ Girb has no feedback amplifier and no self-biased block, so no stability or star
 
 ## Runs
 
-Every figure above names the run that made it. The sign-off reports give no date or commit, so the datasheet names the project commit at which it was written: 0492196.
+Every figure above names the run that made it. The sign-off reports give no date or commit, so the datasheet names the project commit at which it was written: 4d9a5a1.
 
 | Run | Kind | Verdict | Checks not run | Source inputs against the checkout |
 |---|---|---|---|---|
-| `signoff run signoff/girb.toml` (signoff 1.6c) | models | OPEN | none | 1 of 30 changed since the run: benches/standby.sp |
+| `signoff run signoff/girb.toml` (signoff 1.6c) | models | OPEN | none | all 30 unchanged |
 | `signoff run signoff/array.toml` (signoff 1.6c) | analog | PASS | none | all 9 unchanged |
 | `signoff run signoff/slice.toml` (signoff 1.6c) | analog | PASS | none | all 9 unchanged |
 
