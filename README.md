@@ -157,7 +157,7 @@ The macro bench's split is the least of its 32 reads at the sense lines at the s
 50 mismatch seeds, a mean split of 375 mV (sigma 29.5 mV, least 314 mV) with se 2.41 ns after clk (sigma 39 ps)
 at ss_cold, and 351 mV (sigma 44 mV, least 276 mV) with se at 1.84 ns (sigma 29 ps) at fs_hot, where the split
 is least because the replica bitline is pulled by nmos alone while the read reaches the sense lines through the
-pmos read leg. The sense bench takes each seed's offset in the same way, about the common mode of that seed's
+pmos read leg. The sense bench takes each seed's offset as the model does, about the common mode of that seed's
 own read at the se edge, and sense_margin divides the offset by the split of the same read, which is larger than
 the macro bench's least split. The read is split into stages below by the model's transistor read of a 1 (ns from
 clk at half).
