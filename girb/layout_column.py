@@ -152,7 +152,8 @@ def draw_bitcell(layout, name="bitcell", replica=False):
 
     # wells and implants
     drawing.rect("nwell", WELL_LEFT, -0.325, width - WELL_LEFT, height + 0.325)
-    side.rect("psdm", 0.0, -0.33, LEFT_N - 0.125, 0.33)
+    # past the cell edge, so that the edge tap keeps psd.5a where no column abuts
+    side.rect("psdm", -0.125, -0.33, LEFT_N - 0.125, 0.33)
     side.rect("nsdm", LEFT_N - 0.125, -0.25, WELL_LEFT, height + 0.25)
     well_tap = side.region(WELL_TAP - 0.33, -0.25, WELL_TAP + 0.33, 0.25)
     fill(drawing, "nsdm", well_tap)

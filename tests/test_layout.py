@@ -90,3 +90,23 @@ def test_replica_strap_joins_the_replica_rows_only(drawn):
     _, _, bottom, _, top = drawn["replica_column"][1]["replica_wl"]
     assert bottom == 0
     assert wordline_y(REPLICA_CELLS - 1) < top < wordline_y(REPLICA_CELLS)
+
+
+def merged(drawing, name):
+    layer = drawing.layout.layer(*LAYERS[name])
+    return db.Region(drawing.cell.begin_shapes_rec(layer)).merged()
+
+
+# nsd.5a, nsd.5b, psd.5a and psd.5b: the kit's KLayout deck checks only the two implants joined
+@pytest.mark.parametrize("cell", ["column", "replica_column", "write_driver", "sense_amp", "slice", "array"])
+@pytest.mark.parametrize("implant, other", [("psdm", "nsdm"), ("nsdm", "psdm")])
+def test_implant_encloses_its_diffusion_and_taps(drawn, cell, implant, other):
+    drawing = drawn[cell][0]
+    active = (merged(drawing, "diff") + merged(drawing, "tap")).merged()
+    doped = active & merged(drawing, implant)
+    butting = (active & merged(drawing, other)).edges()
+    short = merged(drawing, implant).enclosing_check(doped, round(0.125 / drawing.layout.dbu))
+    misses = short.second_edges() - butting
+    dbu = drawing.layout.dbu
+    places = sorted((round(edge.p1.x * dbu, 3), round(edge.p1.y * dbu, 3)) for edge in misses.each())
+    assert not places, f"{len(places)} edges closer than 0.125 um to the {implant} edge, from {places[:3]}"

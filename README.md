@@ -278,11 +278,11 @@ sense amplifier, and girb/layout.py places them into the slice and the array.
 | Cell | Size (um) | Contents |
 |---|---|---|
 | bit cell | 5.45 x 0.96 | two half cells, mirrored rows share the bitline, supply and tap contacts |
-| column | 5.45 x 23.00 | 16 bit cells, precharge with its equaliser between the bitlines, read and write mux legs |
+| column | 5.70 x 23.00 | 16 bit cells on a 5.45 um pitch, precharge with its equaliser between the bitlines, read and write mux legs; the psdm of the edge taps reaches 0.125 um past both sides |
 | write driver | 8.86 x 6.30 | data inverter, enable NAND2 gates, line drivers |
 | sense amplifier | 8.86 x 17.15 | sense line precharge, reset, latch, input pair, tail, completion NOR2, hold latch, dout buffer |
 | slice | 10.33 x 46.80 | write driver, sense amplifier on it sharing vdd, one column above a 1 um channel |
-| replica column | 5.45 x 23.00 | the column with every qb tied to vdd by an li strap, wordline bands cut 0.14 um short of both edges, three rows on a met2 replica wordline strap and the others on vss, mux leg tied off |
+| replica column | 5.70 x 23.00 | the column with every qb tied to vdd by an li strap, wordline bands cut 0.14 um short of both edges, three rows on a met2 replica wordline strap and the others on vss, mux leg tied off |
 | array | 94.02 x 52.33 | 16 columns with separate selects for each mux position, the replica column beyond column 15, four write drivers and sense amplifiers |
 
 The drawn bit cell covers 5.23 um2 against the 3.62 um2 of the rewritten area equations. It lies along the
@@ -303,13 +303,16 @@ couples 0.55 fF to sense against 0.07 fF from foot_b to sense_b, and rbl couples
 13.2 fF and rblb 11.2 fF in every bit, because the buses run in the order wbl, wblb, rbl, rblb and rbl couples
 1.62 fF to wbl. The completion gate takes its inputs from one and zero alike.
 
-signoff/slice.toml passes Magic's DRC and the KLayout deck, netgen LVS (152 devices and 32 ports for the slice)
-and extraction, slice_read_write at every corner, and the planted layout fault (the wbl pull-down of the write
-driver drawn at its pull-up's width), which LVS catches. signoff/array.toml passes the same checks for the array
-(1947 devices and 45 ports) and array_read_write at every corner, and LVS of the replica column (103 devices and
-5 ports) sees the ties of its cells. In the extraction of the array the replica bitline carries 7.00 fF of
-wiring against 6.69 fF for a real bitline, and the replica wordline 8.05 fF, most of it from its strap beside the
-vdd rail through the column periphery.
+signoff/slice.toml passes Magic's DRC and the KLayout deck, netgen LVS (152 devices and 32 ports for the slice) and
+extraction, slice_read_write at every corner, and the planted layout fault (the wbl pull-down of the write driver
+drawn at its pull-up's width), which LVS catches. The kit's KLayout deck that signoff runs (sky130A_mr.drc) has no
+rule for the implant's enclosure of diffusion and tap, so tests/test_layout.py checks the 0.125 um of nsd.5a,
+nsd.5b, psd.5a and psd.5b, butting edges aside, in every drawn cell. slice.toml also plants the psdm of the bit
+cell's edge tap cut off at the cell edge, which that test catches. signoff/array.toml passes the same checks for
+the array (1947 devices and 45 ports) and array_read_write at every corner, and LVS of the replica column (103
+devices and 5 ports) sees the ties of its cells. In the extraction of the array the replica bitline carries 7.00 fF
+of wiring against 6.69 fF for a real bitline, and the replica wordline 8.05 fF, most of it from its strap beside
+the vdd rail through the column periphery.
 
 The decision inverters' pmos is 1.1 um wide (0.5 um before) for a sharper edge into the completion NOR2 and the
 hold latch, drawn over the vdd track with a source contact of its own. The cell's size is unchanged.

@@ -96,6 +96,8 @@ Each failure met while designing Girb, with its cause and the fix. Figures name 
 
 **Layout fault patch out of date.** The write driver's unit() changed, so the patch of the planted layout fault no longer applied and the faults check errored. Its context was taken again, for the same slip.
 
+**Edge tap without psdm beyond the cell.** The bit cell's substrate tap lies on the cell edge that a mirrored column shares, and its psdm stopped at that edge. Where no column abuts (the column and the replica column alone, the column in the slice, and both ends of the array), the tap then had no psdm enclosure at all against psd.5a's 0.125 um, 17 edges in each cell, which the KLayout deck that signoff runs does not check. The psdm over the tap now reaches 0.125 um past the cell edge, where it merges with an abutted neighbour's, and tests/test_layout.py checks the enclosure of each implant in every drawn cell.
+
 ## Read-error model
 
 **Noise at the latch's balanced point.** With se high and the latch at its own balanced point, the input pair sits in triode, and the .noise run referred 38 mV to the input at tt. The noise deck now holds the sense nodes at vdd through noiseless fixture resistors, the state at the start of a decision, which gives 0.83 mV at tt, near a hand estimate of 0.74 mV.
