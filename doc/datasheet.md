@@ -201,12 +201,12 @@ The area is reported only, and the specification sets no limit on it. The sizes 
 |---|---|---|---|---|
 | bit cell, drawn pitch | 5.45 | 0.96 | 5.23 | girb/layout_column.py |
 | bit cell, rewritten area equations | 1.5 | 2.415 | 3.62 | girb/area.py |
-| column | 5.45 | 22.995 | 125 | drawn, run of array |
+| column | 5.7 | 22.995 | 131 | drawn, run of array |
 | write driver | 8.86 | 6.3 | 55.8 | drawn, run of array |
 | sense amplifier | 8.86 | 17.15 | 152 | drawn, run of array |
 | slice | 10.325 | 46.795 | 483 | drawn, run of slice |
 | 16 by 16 array | 94.015 | 52.33 | 4920 | drawn, run of array |
-| replica_column | 5.45 | 22.995 | 125 | drawn, run of array |
+| replica_column | 5.7 | 22.995 | 131 | drawn, run of array |
 
 The 256 bit cells take 27 % of the drawn array, whose periphery holds the precharge, the mux legs, the write drivers and the sense amplifiers.
 
@@ -253,12 +253,12 @@ Girb has no feedback amplifier and no self-biased block, so no stability or star
 
 ## Runs
 
-Every figure above names the run that made it. The sign-off reports give no date or commit, so the datasheet names the project commit at which it was written: 4d9a5a1.
+Every figure above names the run that made it. The sign-off reports give no date or commit, so the datasheet names the project commit at which it was written: 97d8858.
 
 | Run | Kind | Verdict | Checks not run | Source inputs against the checkout |
 |---|---|---|---|---|
 | `signoff run signoff/girb.toml` (signoff 1.6c) | models | OPEN | none | all 30 unchanged |
 | `signoff run signoff/array.toml` (signoff 1.6c) | analog | PASS | none | all 9 unchanged |
-| `signoff run signoff/slice.toml` (signoff 1.6c) | analog | PASS | none | all 9 unchanged |
+| `signoff run signoff/slice.toml` (signoff 1.6c) | analog | PASS | none | all 10 unchanged |
 
 The read-error model's figures come from runs/model.md, whose command is named under Read-error model, the sizing figures from runs/sizing.csv (make sizing), and the drawn sizes from build/gds (make gds).
