@@ -10,6 +10,7 @@ from girb.layout_column import CELL_HEIGHT, CELL_WIDTH, WORD_INSET, wordline_y
 from girb.netlist import REPLICA_CELLS, ROWS
 
 ROOT = Path(__file__).resolve().parent.parent
+DRAWN = ["column", "replica_column", "write_driver", "sense_amp", "slice", "array"]
 
 
 def ports(cell):
@@ -33,7 +34,7 @@ def drawn():
     return layout.draw_cells(cells)
 
 
-@pytest.mark.parametrize("cell", ["column", "replica_column", "write_driver", "sense_amp", "slice", "array"])
+@pytest.mark.parametrize("cell", DRAWN)
 def test_every_port_is_labelled_in_the_top_cell(drawn, cell):
     assert set(ports(cell)) <= labels(drawn[cell][0])
 
@@ -64,9 +65,8 @@ def test_storage_nodes_are_named_in_every_row(drawn):
         assert {f"q{row}", f"qb{row}"} <= names
 
 
-def metal1(drawing):
-    number, datatype = LAYERS["met1"]
-    layer = drawing.layout.layer(number, datatype)
+def merged(drawing, name):
+    layer = drawing.layout.layer(*LAYERS[name])
     return db.Region(drawing.cell.begin_shapes_rec(layer)).merged()
 
 
@@ -78,8 +78,8 @@ def edge_strips(y):
 
 
 def test_replica_wordlines_stop_short_of_the_edges(drawn):
-    replica = metal1(drawn["replica_column"][0])
-    column = metal1(drawn["column"][0])
+    replica = merged(drawn["replica_column"][0], "met1")
+    column = merged(drawn["column"][0], "met1")
     for row in range(ROWS):
         strips = edge_strips(wordline_y(row))
         assert (replica & strips).is_empty()
@@ -92,21 +92,15 @@ def test_replica_strap_joins_the_replica_rows_only(drawn):
     assert wordline_y(REPLICA_CELLS - 1) < top < wordline_y(REPLICA_CELLS)
 
 
-def merged(drawing, name):
-    layer = drawing.layout.layer(*LAYERS[name])
-    return db.Region(drawing.cell.begin_shapes_rec(layer)).merged()
-
-
-# nsd.5a, nsd.5b, psd.5a and psd.5b: the kit's KLayout deck checks only the two implants joined
-@pytest.mark.parametrize("cell", ["column", "replica_column", "write_driver", "sense_amp", "slice", "array"])
+# nsd.5a, nsd.5b, psd.5a and psd.5b, which the KLayout deck that signoff runs does not check
+@pytest.mark.parametrize("cell", DRAWN)
 @pytest.mark.parametrize("implant, other", [("psdm", "nsdm"), ("nsdm", "psdm")])
 def test_implant_encloses_its_diffusion_and_taps(drawn, cell, implant, other):
     drawing = drawn[cell][0]
-    active = (merged(drawing, "diff") + merged(drawing, "tap")).merged()
-    doped = active & merged(drawing, implant)
-    butting = (active & merged(drawing, other)).edges()
-    short = merged(drawing, implant).enclosing_check(doped, round(0.125 / drawing.layout.dbu))
-    misses = short.second_edges() - butting
     dbu = drawing.layout.dbu
+    active = (merged(drawing, "diff") + merged(drawing, "tap")).merged()
+    own = merged(drawing, implant)
+    butting = (active & merged(drawing, other)).edges()
+    misses = own.enclosing_check(active & own, round(0.125 / dbu)).second_edges() - butting
     places = sorted((round(edge.p1.x * dbu, 3), round(edge.p1.y * dbu, 3)) for edge in misses.each())
     assert not places, f"{len(places)} edges closer than 0.125 um to the {implant} edge, from {places[:3]}"
